@@ -52,6 +52,8 @@ class Cell:
     inputs: list
     stages: list
     function: dict = field(default_factory=dict)
+    # routing room between stages, in contacted gate pitches
+    spacing: int = 0
 
     @property
     def ports(self):
@@ -169,6 +171,7 @@ def dfsbp_1(sizer):
         stages=stages,
         function={"clocked_on": "CLK", "next_state": "D", "preset": "!SET_B",
                   "Q": "IQ", "Q_N": "IQN"},
+        spacing=1,
     )
 
 

@@ -5,6 +5,7 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 
 from ..circuits import GROUND, POWER
+from . import device
 from . import place as placer
 from .route import M1, M2, POLY, Grid, Move, Net, Router, RoutingError, Shape
 from .template import Frame, Rect, centred
@@ -154,8 +155,10 @@ def _fixed_shapes(frame, placement, template, bars):
     return fixed
 
 
-def build(rules, cell, spread=0):
+def build(rules, cell, spread=None):
     frame = Frame(rules)
+    if spread is None:
+        spread = cell.spacing * device.contacted_pitch(frame)
     placement = placer.place(frame, cell, spread=spread)
     template = frame.template_shapes(placement.width)
     bars = contact_bars(frame, placement)

@@ -39,6 +39,7 @@ class Placement:
     contacts: list
     strips: dict
     free: list = field(default_factory=list)
+    boundaries: list = field(default_factory=list)
 
     def gate_at(self, x):
         for column in self.gates:
@@ -161,6 +162,7 @@ def _cost(placement, wiring_weight):
 def _layout(frame, cell, chosen, internal, spread=0):
     rule = frame.rule
     free = []
+    free_marks = []
 
     # flat sequence of placed pairs, each with the stage and trail it came from
     sequence = []
@@ -202,8 +204,11 @@ def _layout(frame, cell, chosen, internal, spread=0):
         same_trail = next_stage is stage and next_trail == trail_index
         kinds = _slot_kinds(column, next_column, same_trail, internal)
         gap = _slot(frame, kinds)
-        if spread and not same_trail:
-            gap = max(gap, device.slot_width(frame, "break") + spread)
+        extra = spread.get(len(free_marks), 0) if isinstance(spread, dict) else spread
+        if not same_trail:
+            free_marks.append(right_edge)
+        if extra and not same_trail:
+            gap = max(gap, device.slot_width(frame, "break") + extra)
             free.append(right_edge + gap // 2)
         next_left = right_edge + gap
         for side, chains in (("n", n_chains), ("p", p_chains)):
@@ -235,7 +240,7 @@ def _layout(frame, cell, chosen, internal, spread=0):
         for start, fingers, stop in chains:
             xs = [column.x for column in columns if side in column.nets and start < column.x < stop]
             strips[side].append(device.strip(frame, side, fingers, xs, start, stop))
-    return Placement(width, gates, columns, strips, free)
+    return Placement(width, gates, columns, strips, free, free_marks)
 
 
 def frame_width(width_um):

@@ -52,8 +52,9 @@ class Cell:
     inputs: list
     stages: list
     function: dict = field(default_factory=dict)
-    # routing room between stages, in contacted gate pitches
-    spacing: int = 0
+    # Routing room at each boundary between stages, in half contacted gate pitches.
+    # The generator's fit command finds the smallest that routes.
+    spacing: list = field(default_factory=list)
 
     @property
     def ports(self):
@@ -171,7 +172,7 @@ def dfsbp_1(sizer):
         stages=stages,
         function={"clocked_on": "CLK", "next_state": "D", "preset": "!SET_B",
                   "Q": "IQ", "Q_N": "IQN"},
-        spacing=1,
+        spacing=[2] * 11,
     )
 
 

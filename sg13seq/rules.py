@@ -97,11 +97,16 @@ def deck_values(kit):
 
 
 def deck_rule_names(kit):
-    """Every rule name that the deck reports, with or without an entry in its value table."""
+    """Every rule name that the deck reports, with the value its message states where
+    the deck's value table has no entry for it."""
     decks = kit_root(kit) / "libs.tech/klayout/tech/drc/rule_decks"
-    names = set()
-    for deck in decks.rglob("*.drc"):
-        names.update(re.findall(r"output\(\s*['\"]([^'\"]+)['\"]", deck.read_text(errors="replace")))
+    names = {}
+    pattern = re.compile(r"output\(\s*['\"]([^'\"]+)['\"]\s*(?:,\s*\"([^\"]*)\")?")
+    for deck in sorted(decks.rglob("*.drc")):
+        for name, message in pattern.findall(deck.read_text(errors="replace")):
+            stated = re.search(r"=\s*([0-9.]+)\s*$", message or "")
+            if stated or name not in names:
+                names[name] = float(stated.group(1)) if stated else None
     if not names:
         raise RulesError(f"no rule names were found in the kit's DRC deck under {decks}")
     return names
@@ -128,23 +133,26 @@ def load(path=RULES_FILE):
         raise RulesError(f"the rule table is missing: {path}")
     try:
         data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise RulesError(f"{path} can't be read: {error}") from error
 
     kit = data.get("kit")
     if not isinstance(kit, str):
         raise RulesError(f"{path} names no kit")
     deck = deck_values(kit)
-    deck_names = deck_rule_names(kit) | set(deck)
+    stated = deck_rule_names(kit)
     names = kit_layers(kit)
 
     values = {}
     for name, value in data.get("rules", {}).items():
-        if name not in deck_names:
+        if name not in deck and name not in stated:
             raise RulesError(f"{name!r} = {value!r} has no rule of that name in the kit's DRC deck")
         number = _number(name, value)
-        if name in deck and not math.isclose(number, float(deck[name]), abs_tol=1e-9):
-            raise RulesError(f"rule {name!r} is {number} here and {deck[name]} in the kit's DRC deck")
+        reference = deck.get(name, stated.get(name))
+        if reference is None:
+            raise RulesError(f"rule {name!r} has no value in the kit's DRC deck to compare with")
+        if not math.isclose(number, float(reference), abs_tol=1e-9):
+            raise RulesError(f"rule {name!r} is {number} here and {reference} in the kit's DRC deck")
         values[name] = number
     for name in REQUIRED_RULES:
         if name not in values:

@@ -155,11 +155,16 @@ def _fixed_shapes(frame, placement, template, bars):
     return fixed
 
 
-def build(rules, cell, spread=None):
+def spreads(frame, spacing):
+    """Routing room at each stage boundary, in nm, from a cell's spacing units."""
+    unit = device.contacted_pitch(frame) // 2
+    return {index: units * unit for index, units in enumerate(spacing) if units}
+
+
+def build(rules, cell, spacing=None, rounds=None):
     frame = Frame(rules)
-    if spread is None:
-        spread = cell.spacing * device.contacted_pitch(frame)
-    placement = placer.place(frame, cell, spread=spread)
+    spacing = cell.spacing if spacing is None else spacing
+    placement = placer.place(frame, cell, spread=spreads(frame, spacing))
     template = frame.template_shapes(placement.width)
     bars = contact_bars(frame, placement)
     fixed = _fixed_shapes(frame, placement, template, bars)
@@ -170,7 +175,7 @@ def build(rules, cell, spread=None):
     pins = cell.outputs + cell.inputs
     router = Router(grid, [], pins)
     nets = _terminals(grid, router, bars, gate_nets, pins)
-    router = Router(grid, nets, pins)
+    router = Router(grid, nets, pins) if rounds is None else Router(grid, nets, pins, rounds)
     router.run()
     _fix_min_area(frame, router, grid)
     return _collect(frame, cell, placement, template, bars, router)

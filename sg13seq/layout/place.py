@@ -123,7 +123,7 @@ def _choose(frame, cell, internal):
     return list(reversed(chosen))
 
 
-def place(frame, cell, wiring_weight=0.5, spread=0):
+def place(frame, cell, wiring_weight=0.5, spread=None):
     """Narrowest placement, then stage by stage the candidate that also shortens the
     nets' spans, until no single change helps."""
     internal = _internal_nets(cell)
@@ -159,7 +159,7 @@ def _cost(placement, wiring_weight):
     return placement.width + wiring_weight * wiring
 
 
-def _layout(frame, cell, chosen, internal, spread=0):
+def _layout(frame, cell, chosen, internal, spread=None):
     rule = frame.rule
     free = []
     free_marks = []
@@ -204,7 +204,7 @@ def _layout(frame, cell, chosen, internal, spread=0):
         same_trail = next_stage is stage and next_trail == trail_index
         kinds = _slot_kinds(column, next_column, same_trail, internal)
         gap = _slot(frame, kinds)
-        extra = spread.get(len(free_marks), 0) if isinstance(spread, dict) else spread
+        extra = (spread or {}).get(len(free_marks), 0)
         if not same_trail:
             free_marks.append(right_edge)
         if extra and not same_trail:

@@ -172,7 +172,7 @@ def dfsbp_1(sizer):
         stages=stages,
         function={"clocked_on": "CLK", "next_state": "D", "preset": "!SET_B",
                   "Q": "IQ", "Q_N": "IQN"},
-        spacing=[2] * 11,
+        spacing=[0, 2, 2, 1, 1, 2, 2, 2, 2, 0, 0],
     )
 
 

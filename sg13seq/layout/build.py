@@ -216,8 +216,12 @@ def _collect(frame, cell, placement, template, bars, router):
 
 
 def _terminals(grid, router, bars, gate_nets, pins):
+    """Each net's terminals as sets of grid nodes: its contact bars, its gates and its
+    pin. Two bars of one net on one diffusion, with no gate between them, are one
+    terminal, since the diffusion already joins them."""
     groups = defaultdict(list)
     owner = router.owner
+    joined = {}
     for bar in bars:
         if bar.net in (GROUND, POWER):
             continue
@@ -226,7 +230,16 @@ def _terminals(grid, router, bars, gate_nets, pins):
                  and any(_node_inside(grid, node, rect) for rect in bar.rects)}
         if not nodes:
             raise RoutingError(f"the contact bar of {bar.net} at x = {bar.rects[0].x0} has no routing node")
-        groups[bar.net].append(nodes)
+        x = bar.rects[0].x0
+        fingers = [poly.x0 for poly in bar.strip.poly.values()]
+        for (net, strip, other_x), terminal in joined.items():
+            if (net == bar.net and strip == id(bar.strip)
+                    and not any(min(x, other_x) < finger < max(x, other_x) for finger in fingers)):
+                terminal |= nodes
+                break
+        else:
+            groups[bar.net].append(nodes)
+            joined[(bar.net, id(bar.strip), x)] = nodes
     for key, net in gate_nets.items():
         nodes = {key}
         if key[2] == "np":
@@ -239,14 +252,7 @@ def _terminals(grid, router, bars, gate_nets, pins):
     for pin in pins:
         groups[pin].append({("pin", pin)})
 
-    # diffusions of one net that share an Activ are one terminal
-    nets = []
-    for net, terminals in groups.items():
-        merged = []
-        for nodes in terminals:
-            merged.append(set(nodes))
-        if len(merged) > 1:
-            nets.append(Net(net, merged))
+    nets = [Net(net, terminals) for net, terminals in groups.items() if len(terminals) > 1]
     span = {net.name: _span(grid, net) for net in nets}
     nets.sort(key=lambda net: (-span[net.name], net.name))
     return nets

@@ -209,7 +209,7 @@ def _layout(frame, cell, chosen, internal, spread=None):
             free_marks.append(right_edge)
         if extra and not same_trail:
             gap = max(gap, device.slot_width(frame, "break") + extra)
-            free.append(right_edge + gap // 2)
+            free.append((right_edge + gap // 2) // frame.grid * frame.grid)
         next_left = right_edge + gap
         for side, chains in (("n", n_chains), ("p", p_chains)):
             near = column.n_right if side == "n" else column.p_right

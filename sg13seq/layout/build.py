@@ -209,7 +209,8 @@ def _collect(frame, cell, placement, template, bars, router):
     for net in router.nets.values():
         for move in net.routed:
             for shape in move.shapes:
-                layout.add(names[shape.layer], shape.rect, net.name)
+                if not shape.keepout:
+                    layout.add(names[shape.layer], shape.rect, net.name)
             if move.target == ("pin", net.name):
                 layout.pins[net.name] = move.shapes[0].rect
     return layout
@@ -280,7 +281,8 @@ def _fix_min_area(frame, router, grid):
     minimum = {M1: rule["M1.d"] * 1000, M2: rule["M2.d"] * 1000}
     for net in router.nets.values():
         for layer in (M1, M2):
-            rects = [shape.rect for move in net.routed for shape in move.shapes if shape.layer == layer]
+            rects = [shape.rect for move in net.routed for shape in move.shapes
+                     if shape.layer == layer and not shape.keepout]
             rects += [shape.rect for shape in router.grid.fixed if shape.net == net.name and shape.layer == layer]
             for island in _islands(rects):
                 if _area(island) < minimum[layer] and not _grow(router, grid, net, layer, island, minimum[layer]):

@@ -31,6 +31,8 @@ class Shape:
     net: str
     fixed: bool = False
     rail: bool = False
+    # a place kept clear for the block's via onto a pin; never drawn
+    keepout: bool = False
 
 
 class Space:
@@ -180,7 +182,9 @@ class Grid:
                 continue
             landing = Rect(track - cap, y - height // 2, track + cap, y + height - height // 2)
             stub = Rect(min(x, track) - half, y - half, max(x, track) + half, y + half)
-            yield track, [Shape(M1, landing, net), Shape(M1, stub, net)]
+            access = centred(track, y, 2 * cap, 2 * cap)
+            yield track, [Shape(M1, landing, net), Shape(M1, stub, net),
+                          Shape(M2, access, net, keepout=True)]
 
     def via_shapes(self, column, row, net):
         rule = self.rule

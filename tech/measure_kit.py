@@ -9,13 +9,14 @@ non-zero on any disagreement or on anything it can't measure.
 
 import argparse
 import math
-import os
 import re
 import sys
 import tomllib
 from pathlib import Path
 
 import klayout.db as db
+
+from sg13seq import rules
 
 ROOT = Path(__file__).resolve().parent.parent
 RULES_FILE = ROOT / "tech" / "rules.toml"
@@ -35,12 +36,10 @@ class KitError(Exception):
 # Kit files
 
 def kit_paths(kit):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise KitError("PDK_ROOT is not set; point it at the directory that holds the kit")
-    root = Path(pdk_root) / kit
-    if not root.is_dir():
-        raise KitError(f"kit {kit!r} is not installed under PDK_ROOT ({pdk_root})")
+    try:
+        root = rules.kit_root(kit)
+    except rules.RulesError as error:
+        raise KitError(str(error)) from error
 
     # The tech LEF of this kit defines no sites, so CoreSite is read from the cell LEF.
     library = root / "libs.ref" / "sg13g2_stdcell"

@@ -8,7 +8,7 @@ The deck and its script are in the same folder as this note. From the repository
 
     doc/review/strike_masking.sh /tmp/probe
 
-which copies the deck and the kit's ngspice `.spiceinit` into `/tmp/probe` and runs `PDK=ihp-sg13g2 ngspice -b strike_masking.sp` there (ngspice-45, one thread). The whole run took about 16 s.
+which copies the deck and the kit's ngspice `.spiceinit` into `/tmp/probe` and runs `PDK=ihp-sg13g2 ngspice -b strike_masking.sp` there (ngspice-45, one thread). The whole run took about 16 s. The figures below are from that run, with the deck as it was committed in 02a47e7. A second run of the same command at a later commit, with the deck unchanged, printed the same values.
 
 | setting | value |
 |---|---|

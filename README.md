@@ -31,7 +31,11 @@ Devices are sized by the first-order rule of the reference chapter "CMOS 2-Input
 | width | 37 sites, 17.76 µm | 29 sites, 13.92 µm |
 | area | 67.1 µm² | 52.6 µm² |
 
-Our figures come from `make` (the generator prints the width) and from the area that `signoff run signoff/sg13seq.toml` reports, run on commit e4f5a54. The kit's are its LEF size. Our cell is 28 % larger. The router needs room between some stages, which `python -m sg13seq fit sg13seq_dfsbp_1` finds by trial, and its result is the cell's `spacing` in the circuit description.
+Our figures come from `make` (the generator prints the width) and from the area that `signoff run signoff/sg13seq.toml` reports, both run on commit 0aaf96c. The kit's are its LEF size. Our cell is 28 % larger.
+
+## Open points
+
+The router needs room between some stages. `python -m sg13seq fit sg13seq_dfsbp_1` finds the least room that routes by trial, and its result is the cell's `spacing` in the circuit description. The router also carries long horizontal runs on Metal2, where we meant to use short straps. In the LEF that `make` wrote on commit 0aaf96c, the Metal2 obstruction covers 12.7 µm² of the cell's 67.1 µm², and its longest piece is 9.8 µm. Both weigh on the block's routing, and both are ours to improve.
 
 ## Setting up
 

@@ -8,7 +8,7 @@ from ..circuits import GROUND, POWER
 from . import device
 from . import place as placer
 from .route import M1, M2, POLY, Grid, Move, Net, Router, RoutingError, Shape
-from .template import Frame, Rect, centred
+from .template import Frame, Rect
 
 
 @dataclass

@@ -15,7 +15,6 @@ from itertools import permutations
 from .. import euler
 from ..circuits import GROUND, POWER
 from . import device
-from .template import Rect
 
 
 @dataclass

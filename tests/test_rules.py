@@ -63,21 +63,13 @@ def test_unchecked_deck_value_fails():
         rules.load(CASES / "unchecked_value.toml")
 
 
-@pytest.mark.parametrize("name", rules.REQUIRED_RULES)
-def test_each_required_rule_is_needed(tmp_path, name):
+@pytest.mark.parametrize("kind, name", [("rule", name) for name in rules.REQUIRED_RULES]
+                         + [("layer", name) for name in rules.REQUIRED_LAYERS])
+def test_each_required_entry_is_needed(tmp_path, kind, name):
     path = tmp_path / "rules.toml"
     path.write_text(without_line(name))
 
-    with pytest.raises(RulesError, match=rf"rule '{re.escape(name)}' is missing"):
-        rules.load(path)
-
-
-@pytest.mark.parametrize("name", rules.REQUIRED_LAYERS)
-def test_each_required_layer_is_needed(tmp_path, name):
-    path = tmp_path / "rules.toml"
-    path.write_text(without_line(name))
-
-    with pytest.raises(RulesError, match=rf"layer '{re.escape(name)}' is missing"):
+    with pytest.raises(RulesError, match=rf"{kind} '{re.escape(name)}' is missing"):
         rules.load(path)
 
 

@@ -38,13 +38,6 @@ class Placement:
     contacts: list
     strips: dict
     free: list = field(default_factory=list)
-    boundaries: list = field(default_factory=list)
-
-    def gate_at(self, x):
-        for column in self.gates:
-            if column.x == x:
-                return column
-        return None
 
 
 def _candidates(stage):
@@ -239,7 +232,7 @@ def _layout(frame, cell, chosen, internal, spread=None):
         for start, fingers, stop in chains:
             xs = [column.x for column in columns if side in column.nets and start < column.x < stop]
             strips[side].append(device.strip(frame, side, fingers, xs, start, stop))
-    return Placement(width, gates, columns, strips, free, free_marks)
+    return Placement(width, gates, columns, strips, free)
 
 
 def frame_width(width_um):

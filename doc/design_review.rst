@@ -17,19 +17,19 @@ We rate a case high when it would lose a cell or a view or let a check pass on a
      - Cover
    * - 1
      - Transient cap per cell
-     - The characteriser stopped at 600 transients per cell, and the scan cell needs more. sg13seq_sdfsbp_1 has 98 delay runs and 138 to 300 constraint searches per corner, which at 5 to 8 transients per search come to 788 to 1,202. It would have shipped without Liberty.
+     - The characteriser stopped at 600 transients per cell, and the scan cell needs more. sg13seq_sdfsbp_1 has 98 delay runs and 138 to 300 constraint searches per corner, which at 5 to 8 transients per search come to 788 to 1,202 (*Design review of the sg13seq plan*, finding 1). It would have shipped without Liberty.
      - high
      - The cap is 12 transients per search. The characteriser prints each cell's transient count and time, and the CI budget is priced from those counts.
      - ``sg13seq:liberty``, ``sg13seq:arcs``
    * - 2
      - CI time
-     - About 14,500 characterisation and 25,000 upset transients, each loading its own models at 1 to 2 s, put a landing with ``signoff run`` at 110 minutes or more on 8 cores, where 60 are allowed.
+     - About 14,500 characterisation and 25,000 upset transients, each loading its own models at 1 to 2 s, put a landing with ``signoff run`` at 110 minutes or more on 8 cores, where 60 are allowed (*Design review of the sg13seq plan*, finding 2).
      - medium
-     - Each search and each strike series runs in one ngspice process, strikes start from a held state and last 1.5 ns, the sweep runs downward and stops early, and the study runs once per build. The priced total is still about 63 minutes, so the first characterisation work measures every step and brings it under 50 minutes on 8 cores.
+     - Each search and each strike series runs in one ngspice process, strikes start from a held state and last 1.5 ns, the sweep runs downward and stops early, and the study runs once per build. The priced total is still about 63 minutes (*Design review of the sg13seq plan*, finding 2), so the first characterisation work measures every step and brings it under 50 minutes on 8 cores.
      - ``release:ci:minutes``
    * - 3
      - Slew thresholds
-     - The plan took slew from 30 % to 70 % of VDD as the kit's, but the kit's Liberty states 20 % and 80 %. On the Q edge of sg13g2_dfrbp_1 at 65 fF the two give 171 and 269 ps, so tables measured the first way under the kit's header would be 36 % short on every slew.
+     - The plan took slew from 30 % to 70 % of VDD as the kit's, but the kit's Liberty states 20 % and 80 %. On the Q edge of sg13g2_dfrbp_1 at 65 fF the two give 171 and 269 ps, so tables measured the first way under the kit's header would be 36 % short on every slew (*Design review of the sg13seq plan*, finding 3).
      - medium
      - 20 % and 80 % in the Liberty header, in every measurement and in the input ramps. This is decided for the characteriser, which is not built yet.
      - ``sg13seq:arcs``, ``release:view:liberty``
@@ -53,13 +53,13 @@ We rate a case high when it would lose a cell or a view or let a check pass on a
      - ``sg13seq:spec``, ``release:fault:d_e_swap``, ``release:fault:d_scd_swap``
    * - 7
      - Slave-feedback fault on an unsure row
-     - The fault was to be caught by the critical-charge margin of sg13seq_edfrbp_1. On the kit's sg13g2_dfrbp_1 at the slow corner the lowest node is at 7.0 fC, and cutting the slave feedback takes the slave node from 10.4 to 5.4 fC. If our margin row already failed on the clean copy the fault would prove nothing, and with a slave node 30 % heavier the cut would stay above 7.0 fC and pass unseen.
+     - The fault was to be caught by the critical-charge margin of sg13seq_edfrbp_1. On the kit's sg13g2_dfrbp_1 at the slow corner the lowest node is at 7.0 fC, and cutting the slave feedback takes the slave node from 10.4 to 5.4 fC (*Design review of the sg13seq plan*, finding 7). If our margin row already failed on the clean copy the fault would prove nothing, and with a slave node 30 % heavier the cut would stay above 7.0 fC and pass unseen.
      - high
      - A static retention bench stops the clock for 100 µs in each phase with each stored value and binds every storage node to within 10 % of its rail, one row per cell. The fault is caught by static_edfrbp_1.
      - ``sg13seq:spec``, ``release:fault:slave_feedback_cut``
    * - 8
      - Constraint grid of 3 × 3
-     - Setup and hold taken on a 3 × 3 grid come out optimistic between its points. Rebuilt from any 3 × 3 subset of their 4 × 4 points, the kit's sg13g2_sdfrbp_1 D tables at the slow corner are off by 30 to 98 ps on the optimistic side, for example 551 ps against 649 ps for falling D at 1.263 ns data slew. The arcs check simulates at our own grid points, so it would pass.
+     - Setup and hold taken on a 3 × 3 grid come out optimistic between its points. Rebuilt from any 3 × 3 subset of their 4 × 4 points, the kit's sg13g2_sdfrbp_1 D tables at the slow corner are off by 30 to 98 ps on the optimistic side, for example 551 ps against 649 ps for falling D at 1.263 ns data slew (*Design review of the sg13seq plan*, finding 8). The arcs check simulates at our own grid points, so it would pass.
      - high
      - All 16 points of the kit's constraint grid, counted in the budget. This is decided for the characteriser, which is not built yet.
      - ``release:view:liberty``, ``release:ci:minutes``

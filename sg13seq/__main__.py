@@ -1,16 +1,16 @@
-"""Command line of the generator: python -m sg13seq cell NAME, all, or fit NAME."""
+"""Command line of the generator: python -m sg13seq cell NAME, or all."""
 
 import argparse
-import os
 import sys
 import time
 from pathlib import Path
 
-from . import cdl, circuits, gds, lef, rules
-from .layout import build, fit
+from . import cdl, circuits, gds, kitcell, lef, rules
+from .layout import build
+from .layout.route import RoutingError
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARY = ["sg13seq_dfsbp_1"]
+LIBRARY = ["sg13seq_dfsbp_1", "sg13seq_edfrbp_1"]
 
 
 def build_cell(name, table):
@@ -26,29 +26,49 @@ def build_cell(name, table):
     (out / "lef" / f"{name}.lef").write_text(lef.text(cell, layout, generator))
     sites = layout.width // build.Frame(table).site
     print(f"{name}: {layout.width / 1000:.2f} um ({sites} sites) by {layout.height / 1000:.2f} um, "
-          f"{time.monotonic() - start:.1f} s")
+          f"{layout.router}, room {layout.spacing}, {time.monotonic() - start:.1f} s")
+
+
+def stop(message):
+    print(f"sg13seq: {message}", file=sys.stderr)
+    return 2
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sg13seq")
+    parser.add_argument("--rules", type=Path, default=rules.RULES_FILE, help="the rule table to build with")
     commands = parser.add_subparsers(dest="command", required=True)
     one = commands.add_parser("cell", help="build one cell's GDS, CDL and LEF")
     one.add_argument("name")
     commands.add_parser("all", help="build every cell of the library")
-    search = commands.add_parser("fit", help="find the least routing room between a cell's stages")
-    search.add_argument("name")
-    search.add_argument("--workers", type=int, default=os.cpu_count())
     arguments = parser.parse_args(argv)
 
-    if arguments.command == "fit":
-        cell = circuits.cell(arguments.name, rules.load())
-        print(fit.fit(arguments.name, cell.spacing, arguments.workers))
-        return 0
+    if arguments.command != "all" and arguments.name not in circuits.CELLS:
+        return stop(f"no cell named {arguments.name!r}, the known cells are {', '.join(sorted(circuits.CELLS))}")
 
-    table = rules.load()
+    # The template is checked on every run, because rules.load compares only the rule
+    # values and layers with the kit.
+    try:
+        problems = kitcell.check_template(arguments.rules)
+    except rules.RulesError as error:
+        return stop(error)
+    if problems:
+        for problem in problems:
+            print(f"sg13seq: the row template of {arguments.rules} does not match the kit, {problem}",
+                  file=sys.stderr)
+        return 2
+    try:
+        table = rules.load(arguments.rules)
+    except rules.RulesError as error:
+        return stop(error)
+
     names = LIBRARY if arguments.command == "all" else [arguments.name]
     for name in names:
-        build_cell(name, table)
+        try:
+            build_cell(name, table)
+        except (RoutingError, circuits.CircuitError) as error:
+            print(f"sg13seq: {name} was not built: {error}", file=sys.stderr)
+            return 1
     return 0
 
 

@@ -16,6 +16,6 @@ def text(cell, rules, generator):
         bulk = "VSS" if device.kind == "n" else "VDD"
         width_nm = round(device.width * 1000)
         lines.append(f"{device.name} {device.drain} {device.gate} {device.source} {bulk} "
-                     f"{MODELS[device.kind]} m=1 w={width_nm}.00n l={length_nm}.00n ng=1")
+                     f"{MODELS[device.kind]} m=1 w={width_nm}.00n l={length_nm}.00n ng={device.fingers}")
     lines.append(".ENDS")
     return "\n".join(lines) + "\n"

@@ -1,11 +1,13 @@
 """Transistor-level descriptions of the sg13seq cells.
 
 A cell is a list of stages in signal order, and a stage is a list of complementary
-pairs: each NMOS of the pull-down side is paired with the PMOS that the layout puts
-in the same gate column. A static gate pairs devices of the same input, while a
-transmission gate or a clocked inverter pairs the two clock phases.
+pairs: each NMOS is paired with the PMOS that the layout puts in the same gate column.
+A static gate pairs the two devices of one input. A latch pairs its transmission
+gate's N device with its keeper's clocked P device, which takes the same clock phase,
+and the other way round, so that every column carries one net on both of its gates.
 """
 
+import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -20,6 +22,10 @@ GROUND = "VSS"
 UNIT_WIDTH = 0.42
 
 
+class CircuitError(Exception):
+    pass
+
+
 @dataclass(frozen=True)
 class Transistor:
     name: str
@@ -28,10 +34,15 @@ class Transistor:
     gate: str
     source: str
     width: float
+    fingers: int = 1
 
     @property
     def terminals(self):
         return (self.drain, self.source)
+
+    @property
+    def finger_width(self):
+        return round(self.width / self.fingers, 6)
 
 
 @dataclass
@@ -44,6 +55,16 @@ class Stage:
             yield nmos
             yield pmos
 
+    def finger_pairs(self):
+        """Each pair repeated once per finger, for the gate order search."""
+        found = []
+        for nmos, pmos in self.pairs:
+            if nmos.fingers != pmos.fingers:
+                raise CircuitError(f"{nmos.name} and {pmos.name} of stage {self.name} "
+                                   "fold into different finger counts")
+            found.extend([(nmos, pmos)] * nmos.fingers)
+        return found
+
 
 @dataclass
 class Cell:
@@ -52,9 +73,20 @@ class Cell:
     inputs: list
     stages: list
     function: dict = field(default_factory=dict)
-    # Routing room at each boundary between stages, in half contacted gate pitches.
-    # The generator's fit command finds the smallest that routes.
-    spacing: list = field(default_factory=list)
+    # Extra routing room at each boundary between stages, in contacted gate pitches.
+    spacing: list = None
+
+    def __post_init__(self):
+        boundaries = len(self.stages) - 1
+        if self.spacing is None:
+            self.spacing = [0] * boundaries
+        if len(self.spacing) != boundaries:
+            raise CircuitError(f"{self.name} has {len(self.stages)} stages, so its spacing needs "
+                               f"{boundaries} entries, not {len(self.spacing)}")
+        for units in self.spacing:
+            if isinstance(units, bool) or not isinstance(units, int) or units < 0:
+                raise CircuitError(f"{self.name} has a spacing entry {units!r}; "
+                                   "a whole number of contacted pitches is expected")
 
     @property
     def ports(self):
@@ -95,21 +127,62 @@ class Sizer:
         return self._round(drive * depth * UNIT_WIDTH * self.ratio / 2)
 
 
+class Folder:
+    """Folds a pair wider than its strips into parallel fingers of equal width. Both
+    devices take the same finger count, and no finger is narrower than a contact needs."""
+
+    def __init__(self, grid, n_strip, p_strip, narrowest):
+        self.grid = grid
+        self.strip = {"n": n_strip, "p": p_strip}
+        self.narrowest = narrowest
+
+    @classmethod
+    def from_rules(cls, rules):
+        narrowest = rules["Cnt.a"] + 2 * rules["Cnt.c"]
+        return cls(rules["grid"], rules.template["n_strip_height"],
+                   rules.template["p_strip_height"], narrowest)
+
+    def _steps(self, width):
+        return math.ceil(round(width / self.grid, 6) - 1e-9)
+
+    def fingers(self, n_width, p_width):
+        count = max(math.ceil(round(n_width / self.strip["n"], 6) - 1e-9),
+                    math.ceil(round(p_width / self.strip["p"], 6) - 1e-9), 1)
+        for kind, width in (("n", n_width), ("p", p_width)):
+            if count > 1 and max(width / count, self.narrowest) > self.strip[kind] + 1e-9:
+                raise CircuitError(f"a {kind.upper()} device of {width:.3f} um does not fold "
+                                   f"into {count} fingers of the strip")
+        return count
+
+    def folded(self, width, count):
+        """Total width of a device drawn as count fingers."""
+        if count == 1:
+            return width
+        finger = max(self._steps(width / count) * self.grid, self.narrowest)
+        return round(finger * count, 6)
+
+
 class StageBuilder:
     """Stage constructors, numbering the devices of one cell as the CDL lists them."""
 
-    def __init__(self, sizer):
+    def __init__(self, sizer, folder=None):
         self.sizer = sizer
+        self.folder = folder
         self.count = {"n": 0, "p": 0}
 
-    def _device(self, kind, drain, gate, source, width):
+    def _device(self, kind, drain, gate, source, width, fingers):
         name = f"M{kind.upper()}{self.count[kind]}"
         self.count[kind] += 1
-        return Transistor(name, kind, drain, gate, source, width)
+        return Transistor(name, kind, drain, gate, source, width, fingers)
 
     def _pair(self, n_terminals, p_terminals, n_width, p_width):
-        nmos = self._device("n", n_terminals[0], n_terminals[1], n_terminals[2], n_width)
-        pmos = self._device("p", p_terminals[0], p_terminals[1], p_terminals[2], p_width)
+        fingers = 1
+        if self.folder is not None:
+            fingers = self.folder.fingers(n_width, p_width)
+            n_width = self.folder.folded(n_width, fingers)
+            p_width = self.folder.folded(p_width, fingers)
+        nmos = self._device("n", *n_terminals, n_width, fingers)
+        pmos = self._device("p", *p_terminals, p_width, fingers)
         return (nmos, pmos)
 
     def inverter(self, name, a, y, drive):
@@ -128,60 +201,128 @@ class StageBuilder:
         wn, wp = self.sizer.nmos(drive), self.sizer.pmos(drive)
         return Stage(name, [self._pair((y, n_gate, a), (y, p_gate, a), wn, wp)])
 
-    def clocked_inverter(self, name, a, y, n_clock, p_clock, drive):
-        wn, wp = self.sizer.nmos(drive, 2), self.sizer.pmos(drive, 2)
-        n_middle, p_middle = f"{name}_n", f"{name}_p"
+    def mux2(self, name, one, zero, select, select_b, y, drive):
+        """Two transmission gates into y: one passes while select is high, zero while
+        it is low. Each column pairs the two gates' devices that share a select net."""
+        wn, wp = self.sizer.nmos(drive), self.sizer.pmos(drive)
         return Stage(name, [
-            self._pair((y, n_clock, n_middle), (y, p_clock, p_middle), wn, wp),
-            self._pair((n_middle, a, GROUND), (p_middle, a, POWER), wn, wp),
+            self._pair((y, select, one), (y, select, zero), wn, wp),
+            self._pair((y, select_b, zero), (y, select_b, one), wn, wp),
         ])
 
-    def clocked_nand2(self, name, a, b, y, n_clock, p_clock, drive):
-        """Clocked NAND of a and b into y. Only the a branch is clocked, so b pulls y
-        high at once and holds it in either clock phase."""
-        wn, wp = self.sizer.nmos(drive, 3), self.sizer.pmos(drive, 2)
-        n_upper, n_lower, p_middle = f"{name}_n1", f"{name}_n2", f"{name}_p"
-        return Stage(name, [
-            self._pair((y, n_clock, n_upper), (y, p_clock, p_middle), wn, wp),
-            self._pair((n_upper, a, n_lower), (p_middle, a, POWER), wn, wp),
-            self._pair((n_lower, b, GROUND), (y, b, POWER), wn, wp),
-        ])
+    def latch(self, name, data, node, feedback, on, off, drive, keeper_drive, control=None):
+        """A transmission gate from data into node, open while on is high, and a keeper
+        that drives node from feedback while it is shut: a clocked inverter, or with a
+        control a clocked NAND whose unclocked pull-up lets control win in either phase.
+
+        The keeper's data devices sit next to node and its clock devices next to the
+        rails, which gives one gate order shared by both strips for the inverting keeper.
+        """
+        wn, wp = self.sizer.nmos(drive), self.sizer.pmos(drive)
+        depth = 2 if control is None else 3
+        kn = self.sizer.nmos(keeper_drive, depth)
+        kp = self.sizer.pmos(keeper_drive, 2)
+        n_stack, p_stack = f"{name}_n1", f"{name}_p"
+        pairs = [
+            self._pair((node, on, data), (p_stack, on, POWER), wn, kp),
+        ]
+        if control is None:
+            pairs += [
+                self._pair((n_stack, off, GROUND), (node, off, data), kn, wp),
+                self._pair((node, feedback, n_stack), (node, feedback, p_stack), kn, kp),
+            ]
+        else:
+            n_lower = f"{name}_n2"
+            pairs += [
+                self._pair((n_lower, off, GROUND), (node, off, data), kn, wp),
+                self._pair((node, feedback, n_stack), (node, feedback, p_stack), kn, kp),
+                self._pair((n_stack, control, n_lower), (node, control, POWER), kn,
+                           self.sizer.pmos(keeper_drive)),
+            ]
+        return Stage(name, pairs)
 
 
-def dfsbp_1(sizer):
-    build = StageBuilder(sizer)
+# Keepers are the smallest devices the sizing allows, so that a writing gate always wins.
+KEEPER = 1 / 3
+OUTPUT = 1.75
+
+
+def dfsbp_1(build):
+    """D flop with active-low set.
+
+    SET_B acts on the master's forward NAND and on the keeper of the slave node s, so
+    set wins in either clock phase and never fights D, which needs no gate of its own.
+    The slave has two nodes, s and t, each written by its own transmission gate from a
+    driven master node, so that Q and Q_N are each one inverter from the slave.
+    """
     stages = [
-        build.inverter("din", "D", "dn", drive=1),
-        build.nand2("dgate", "dn", "SET_B", "db", drive=0.5),
-        build.transmission_gate("mpass", "db", "m", n_gate="clkn", p_gate="clkp", drive=1),
-        build.clocked_nand2("mkeep", "mb", "SET_B", "m", n_clock="clkp", p_clock="clkn",
-                            drive=1 / 3),
-        build.inverter("mdrive", "m", "mb", drive=1.75),
-        build.inverter("clkinv", "CLK", "clkn", drive=1.75),
-        build.inverter("clkbuf", "clkn", "clkp", drive=1.75),
-        build.transmission_gate("spass", "mb", "s", n_gate="clkp", p_gate="clkn", drive=1),
-        build.clocked_inverter("skeep", "sb", "s", n_clock="clkn", p_clock="clkp", drive=0.5),
-        build.nand2("sgate", "s", "SET_B", "sb", drive=0.5),
-        build.inverter("qdrive", "s", "Q", drive=1.75),
-        build.inverter("qndrive", "sb", "Q_N", drive=1.75),
+        build.inverter("din", "D", "d1", drive=1),
+        build.latch("master", "d1", "m", "mb", on="clkn", off="clkp", drive=1,
+                    keeper_drive=KEEPER),
+        build.nand2("mgate", "m", "SET_B", "mb", drive=0.875),
+        build.inverter("mbuf", "mb", "mbb", drive=1),
+        build.inverter("clkinv", "CLK", "clkn", drive=OUTPUT),
+        build.inverter("clkbuf", "clkn", "clkp", drive=OUTPUT),
+        build.latch("slave", "mb", "s", "t", on="clkp", off="clkn", drive=1,
+                    keeper_drive=KEEPER, control="SET_B"),
+        build.latch("slavet", "mbb", "t", "s", on="clkp", off="clkn", drive=1,
+                    keeper_drive=KEEPER),
+        build.inverter("qdrive", "t", "Q", drive=OUTPUT),
+        build.inverter("qndrive", "s", "Q_N", drive=OUTPUT),
     ]
     return Cell(
         name="sg13seq_dfsbp_1",
         outputs=["Q", "Q_N"],
         inputs=["CLK", "D", "SET_B"],
         stages=stages,
+        spacing=[0, 1, 1, 0, 1, 5, 4, 0, 0],
         function={"clocked_on": "CLK", "next_state": "D", "preset": "!SET_B",
                   "Q": "IQ", "Q_N": "IQN"},
-        spacing=[0, 2, 2, 1, 1, 2, 2, 2, 2, 0, 0],
+    )
+
+
+def edfrbp_1(build):
+    """D flop with enable E and active-low reset.
+
+    The enable mux chooses D or the flop's own state, taken from Q so that no mux
+    diffusion loads a storage node. RESET_B gates the input stage, the master's keeper
+    and the keeper of the slave node t, as the kit's flops with reset do.
+    """
+    stages = [
+        build.inverter("einv", "E", "en", drive=1),
+        build.mux2("emux", "D", "Q", "E", "en", "x", drive=1),
+        build.nand2("dgate", "x", "RESET_B", "db", drive=0.875),
+        build.latch("master", "db", "m", "mb", on="clkn", off="clkp", drive=1,
+                    keeper_drive=KEEPER, control="RESET_B"),
+        build.inverter("mdrive", "m", "mb", drive=1.75),
+        build.inverter("mbuf", "mb", "mbb", drive=1),
+        build.inverter("clkinv", "CLK", "clkn", drive=OUTPUT),
+        build.inverter("clkbuf", "clkn", "clkp", drive=OUTPUT),
+        build.latch("slave", "mb", "s", "t", on="clkp", off="clkn", drive=1,
+                    keeper_drive=KEEPER),
+        build.latch("slavet", "mbb", "t", "s", on="clkp", off="clkn", drive=1,
+                    keeper_drive=KEEPER, control="RESET_B"),
+        build.inverter("qdrive", "t", "Q", drive=OUTPUT),
+        build.inverter("qndrive", "s", "Q_N", drive=OUTPUT),
+    ]
+    return Cell(
+        name="sg13seq_edfrbp_1",
+        outputs=["Q", "Q_N"],
+        inputs=["CLK", "D", "E", "RESET_B"],
+        stages=stages,
+        function={"clocked_on": "CLK", "next_state": "(D&E)|(IQ&!E)", "clear": "!RESET_B",
+                  "Q": "IQ", "Q_N": "IQN"},
     )
 
 
 CELLS = {
     "sg13seq_dfsbp_1": dfsbp_1,
+    "sg13seq_edfrbp_1": edfrbp_1,
 }
 
 
 def cell(name, rules):
     if name not in CELLS:
-        raise KeyError(f"no circuit description for {name!r}; known cells: {', '.join(sorted(CELLS))}")
-    return CELLS[name](Sizer(rules["grid"]))
+        raise CircuitError(f"no circuit description for {name!r}; known cells: {', '.join(sorted(CELLS))}")
+    build = StageBuilder(Sizer(rules["grid"]), Folder.from_rules(rules))
+    return CELLS[name](build)

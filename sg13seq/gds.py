@@ -7,8 +7,6 @@ LAYER_NAMES = {
     "GatPoly": "GatPoly.drawing",
     "Cont": "Cont.drawing",
     "Metal1": "Metal1.drawing",
-    "Via1": "Via1.drawing",
-    "Metal2": "Metal2.drawing",
     "pSD": "pSD.drawing",
     "NWell": "NWell.drawing",
     "prBoundary": "prBoundary.boundary",

@@ -60,13 +60,8 @@ def text(cell, layout, generator):
             lines.append(f"        RECT {_um(box.left)} {_um(box.bottom)} {_um(box.right)} {_um(box.top)} ;")
         lines += ["    END", f"  END {port}"]
     inner = [rect for net, rects in metal1.items() if net not in cell.ports for rect in rects]
-    metal2 = [rect for rect, _ in layout.shapes.get("Metal2", [])]
-    lines.append("  OBS")
-    for name, rects in (("Metal1", inner), ("Metal2", metal2)):
-        boxes = _rects(rects)
-        if boxes:
-            lines.append(f"    LAYER {name} ;")
-            for box in boxes:
-                lines.append(f"      RECT {_um(box.left)} {_um(box.bottom)} {_um(box.right)} {_um(box.top)} ;")
+    lines += ["  OBS", "    LAYER Metal1 ;"]
+    for box in _rects(inner):
+        lines.append(f"      RECT {_um(box.left)} {_um(box.bottom)} {_um(box.right)} {_um(box.top)} ;")
     lines += ["  END", f"END {cell.name}", "", "END LIBRARY"]
     return "\n".join(lines) + "\n"

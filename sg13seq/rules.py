@@ -18,7 +18,7 @@ RULES_FILE = ROOT / "tech" / "rules.toml"
 
 REQUIRED_RULES = (
     "grid",
-    "Act.a", "Act.b",
+    "Act.a", "Act.b", "Act.c",
     "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Gat.e",
     "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.i", "pSD.j",
     "NW.c", "NW.d", "NW.e",
@@ -39,7 +39,7 @@ REQUIRED_TEMPLATE = (
     "cell_height", "site_width", "rail_width",
     "nwell_bottom", "nwell_above_top", "nwell_past_side",
     "psd_tap_half", "psd_region_bottom", "psd_region_top", "psd_past_side",
-    "tap_activ_half",
+    "tap_activ_half", "n_strip_height", "p_strip_height",
 )
 
 
@@ -74,7 +74,7 @@ class Rules:
 def kit_root(kit):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
-        raise RulesError("PDK_ROOT is not set, so the kit's DRC deck can't be read")
+        raise RulesError(f"PDK_ROOT is not set, so the kit {kit!r} can't be found")
     root = Path(pdk_root) / kit
     if not root.is_dir():
         raise RulesError(f"kit {kit!r} is not installed under PDK_ROOT ({pdk_root})")

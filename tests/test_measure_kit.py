@@ -10,6 +10,9 @@ import gdstk
 import klayout.db as db
 import pytest
 
+from sg13seq import kitcell
+from sg13seq.rules import RulesError
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "tech" / "measure_kit.py"
 RULES = ROOT / "tech" / "rules.toml"
@@ -35,7 +38,7 @@ def run_check(capsys, *arguments):
 @pytest.fixture
 def kit_files():
     table = tomllib.loads(RULES.read_text())
-    return measure_kit.kit_paths(table["kit"])
+    return kitcell.kit_paths(table["kit"])
 
 
 # Real table
@@ -48,12 +51,13 @@ def test_check_passes_on_table():
         assert re.search(rf"^{key} = ", result.stdout, re.MULTILINE), key
 
 
+@pytest.mark.parametrize("key", ["nwell_bottom", "n_strip_height", "p_strip_height"])
 @pytest.mark.parametrize("beyond, passes", [(-0.0005, True), (0.0001, False)])
-def test_tolerance_is_half_grid(tmp_path, capsys, beyond, passes):
+def test_tolerance_is_half_grid(tmp_path, capsys, key, beyond, passes):
     table = tomllib.loads(RULES.read_text())
     tolerance = table["rules"]["grid"] / 2
-    shifted = round(table["template"]["nwell_bottom"]["value"] + tolerance + beyond, 6)
-    rules = rewrite(tmp_path / "rules.toml", r"^(nwell_bottom = \{ value = )[0-9.]+",
+    shifted = round(table["template"][key]["value"] + tolerance + beyond, 6)
+    rules = rewrite(tmp_path / "rules.toml", rf"^({key} = \{{ value = )[0-9.]+",
                     rf"\g<1>{shifted}")
 
     code, output = run_check(capsys, "--rules", str(rules))
@@ -62,8 +66,16 @@ def test_tolerance_is_half_grid(tmp_path, capsys, beyond, passes):
         assert code == 0, output.err
     else:
         assert code != 0
-        assert "nwell_bottom" in output.err
+        assert key in output.err
         assert "psd_region_top" not in output.err
+
+
+def test_strip_heights_of_flop(kit_files):
+    gds, _ = kit_files
+    measured = kitcell.measure_cell(gds, FLOP)
+
+    assert measured["n_strip_height"] == pytest.approx(0.74, abs=1e-9)
+    assert measured["p_strip_height"] == pytest.approx(1.12, abs=1e-9)
 
 
 def test_unknown_cell_fails(tmp_path, capsys):
@@ -124,11 +136,14 @@ def test_damaged_kit_fails(tmp_path, monkeypatch, capsys, kit_files, damage):
 
 
 def test_measuring_missing_gds_raises(tmp_path):
-    with pytest.raises(measure_kit.KitError, match="missing"):
-        measure_kit.measure_cell(tmp_path / "absent.gds", FLOP)
+    with pytest.raises(kitcell.KitError, match="missing"):
+        kitcell.measure_cell(tmp_path / "absent.gds", FLOP)
 
 
 # Extremes over several shapes
+
+N_COLUMN = ((5, 0), (1400, 250, 1530, 1490))
+P_COLUMN = ((5, 0), (1400, 1900, 1530, 3420))
 
 BASE_SHAPES = [
     ((189, 4), (0, 0, 2000, 3780)),
@@ -137,11 +152,19 @@ BASE_SHAPES = [
     ((1, 0), (0, -150, 2000, 150)),
     ((1, 0), (800, 150, 1000, 700)),
     ((14, 0), (-70, -180, 2070, 180)),
+    N_COLUMN,
+    P_COLUMN,
 ]
+
+# two fingers of unequal width on each poly column
+N_FINGERS = [((1, 0), (1200, 300, 1800, 600)), ((1, 0), (1200, 700, 1800, 1440))]
+P_FINGERS = [((1, 0), (1200, 1950, 1800, 2150)), ((1, 0), (1200, 2250, 1800, 3370))]
 
 PAIRED_SHAPES = [
     [((31, 0), (-240, 1800, 1000, 4200)), ((31, 0), (-100, 1700, 2100, 4100))],
     [((14, 0), (-120, 1600, 900, 3000)), ((14, 0), (1000, 1900, 2070, 3500))],
+    N_FINGERS,
+    P_FINGERS,
 ]
 
 EXPECTED = {
@@ -155,6 +178,8 @@ EXPECTED = {
     "psd_region_bottom": 1.6,
     "psd_region_top": 3.5,
     "psd_past_side": 0.12,
+    "n_strip_height": 0.74,
+    "p_strip_height": 1.12,
 }
 
 
@@ -175,9 +200,63 @@ def test_extremes_over_several_shapes(tmp_path, reverse):
         shapes += reversed(pair) if reverse else pair
     gds = write_cell(tmp_path / "tiny.gds", shapes)
 
-    measured = measure_kit.measure_cell(gds, "tiny_1")
+    measured = kitcell.measure_cell(gds, "tiny_1")
 
     assert measured == pytest.approx(EXPECTED, abs=1e-9)
+
+
+def wells():
+    return [shape for pair in PAIRED_SHAPES[:2] for shape in pair]
+
+
+# Fingers as (left, bottom, height). KLayout hands out the gates of a merged region in
+# an order of its own, by their top edges here, so the cases swap positions as well as
+# the order of the shapes in the file.
+@pytest.mark.parametrize("fingers", [
+    [(1050, 300, 500), (1500, 300, 740), (1050, 2000, 600), (1500, 2000, 1120)],
+    [(1050, 300, 740), (1500, 600, 500), (1050, 2000, 1120), (1500, 2600, 600)],
+], ids=["widest last", "widest first"])
+def test_widest_finger_is_taken(tmp_path, fingers):
+    shapes = [shape for shape in BASE_SHAPES if shape[0] != (5, 0)] + wells()
+    for left, bottom, height in fingers:
+        shapes.append(((1, 0), (left, bottom, left + 280, bottom + height)))
+        shapes.append(((5, 0), (left + 75, bottom - 50, left + 205, bottom + height + 50)))
+    gds = write_cell(tmp_path / "tiny.gds", shapes)
+
+    measured = kitcell.measure_cell(gds, "tiny_1")
+
+    assert measured["n_strip_height"] == pytest.approx(0.74, abs=1e-9)
+    assert measured["p_strip_height"] == pytest.approx(1.12, abs=1e-9)
+
+
+def test_width_runs_along_poly(tmp_path):
+    across = [((1, 0), (1100, 2300, 1900, 3300)), ((5, 0), (1050, 2700, 1950, 2830))]
+    shapes = [shape for shape in BASE_SHAPES if shape != P_COLUMN] + wells() + N_FINGERS + across
+    gds = write_cell(tmp_path / "tiny.gds", shapes)
+
+    assert kitcell.measure_cell(gds, "tiny_1")["p_strip_height"] == pytest.approx(0.8, abs=1e-9)
+
+
+@pytest.mark.parametrize("fingers, extra, message", [
+    (N_FINGERS, [], "has no P finger"),
+    (P_FINGERS, [], "has no N finger"),
+    ([], [], r"has no gate \(GatPoly over Activ\)"),
+    (N_FINGERS + P_FINGERS, [((1, 0), (100, 1500, 400, 1900)), ((5, 0), (200, 1450, 330, 1950))],
+     "crosses the edge of pSD or NWell"),
+])
+def test_missing_or_unclear_finger_fails(tmp_path, fingers, extra, message):
+    gds = write_cell(tmp_path / "tiny.gds", BASE_SHAPES + wells() + fingers + extra)
+
+    with pytest.raises(kitcell.KitError, match=message):
+        kitcell.measure_cell(gds, "tiny_1")
+
+
+def test_cell_without_poly_fails(tmp_path):
+    shapes = [shape for shape in BASE_SHAPES if shape[0] != (5, 0)]
+    gds = write_cell(tmp_path / "tiny.gds", shapes + wells() + N_FINGERS + P_FINGERS)
+
+    with pytest.raises(kitcell.KitError, match=r"has no GatPoly \(5/0\)"):
+        kitcell.measure_cell(gds, "tiny_1")
 
 
 # Independent reading
@@ -190,4 +269,31 @@ def test_nwell_bottom_matches_gdstk(kit_files):
     assert polygons, f"{FLOP} has no NWell in {gds}"
     lowest = min(polygon.bounding_box()[0][1] for polygon in polygons)
 
-    assert measure_kit.measure_cell(gds, FLOP)["nwell_bottom"] == pytest.approx(lowest, abs=1e-6)
+    assert kitcell.measure_cell(gds, FLOP)["nwell_bottom"] == pytest.approx(lowest, abs=1e-6)
+
+
+# Template check of the generator
+
+def test_check_template_passes_on_table():
+    assert kitcell.check_template() == []
+
+
+def test_check_template_names_changed_value(tmp_path):
+    table = rewrite(tmp_path / "rules.toml", r"^(nwell_bottom = \{ value = )[0-9.]+", r"\g<1>1.90")
+
+    problems = kitcell.check_template(table)
+
+    assert len(problems) == 1, problems
+    assert problems[0].startswith("nwell_bottom: the table has 1.9, sg13g2_dfrbp_1 measures 1.74")
+
+
+def test_check_template_unknown_kit_raises(tmp_path):
+    table = rewrite(tmp_path / "rules.toml", r'^kit = ".*"$', 'kit = "nokit"')
+
+    with pytest.raises(RulesError, match="kit 'nokit' is not installed"):
+        kitcell.check_template(table)
+
+
+def test_check_template_missing_table_raises(tmp_path):
+    with pytest.raises(RulesError, match="the rule table is missing"):
+        kitcell.check_template(tmp_path / "absent.toml")

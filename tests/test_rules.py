@@ -1,6 +1,8 @@
 """Checks of the rule table loader against the kit's DRC deck and layer properties."""
 
+import math
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -33,13 +35,34 @@ def test_real_table_loads():
     assert table.layer("pSD.drawing") == (14, 0)
 
 
-def test_real_values_match_deck():
-    table = rules.load()
-    deck = rules.deck_values(table.kit)
+def off_deck(path):
+    """Rules of a table file whose value differs from the deck's or has none there to
+    compare with, read without the loader."""
+    data = tomllib.loads(Path(path).read_text())
+    deck = rules.deck_values(data["kit"])
+    stated = rules.deck_rule_names(data["kit"])
+    names = []
+    for name, value in data["rules"].items():
+        reference = deck.get(name, stated.get(name))
+        if (reference is None or isinstance(value, bool) or not isinstance(value, (int, float))
+                or not math.isclose(value, float(reference), abs_tol=1e-9)):
+            names.append(name)
+    return names
 
-    for name, value in table.values.items():
-        if name in deck:
-            assert value == pytest.approx(float(deck[name])), name
+
+def test_real_values_match_deck():
+    data = tomllib.loads(rules.RULES_FILE.read_text())
+
+    assert set(rules.REQUIRED_RULES) <= set(data["rules"])
+    assert off_deck(rules.RULES_FILE) == []
+
+
+def test_changed_value_is_off_deck(tmp_path):
+    path = tmp_path / "rules.toml"
+    path.write_text(rules.RULES_FILE.read_text().replace('"Gat.a" = 0.13\n', '"Gat.a" = 0.135\n'))
+
+    assert off_deck(path) == ["Gat.a"]
+    assert off_deck(CASES / "wrong_value.toml") == ["M1.b"]
 
 
 # case files, each a copy of tech/rules.toml with one line changed

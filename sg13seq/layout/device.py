@@ -1,27 +1,41 @@
-"""Diffusion strip: the Activ of a series of transistors that share diffusion, their
-straight GatPoly fingers with end caps, the contact stacks of the contacted
-diffusions, and pSD over a P strip. Every spacing comes from the rule table."""
+"""Diffusion runs: the Activ of a series of fingers that share diffusion, their
+straight GatPoly fingers with end caps, and the contacts of the contacted diffusions.
+Every spacing comes from the rule table."""
 
 from dataclasses import dataclass, field
 
-from .template import Rect, centred
+from .template import Rect
 
 
 @dataclass(frozen=True)
 class Finger:
     x: int
-    width: int
+    low: int
+    high: int
     gate: str
     device: str
 
+    @property
+    def width(self):
+        return self.high - self.low
+
 
 @dataclass
-class Strip:
+class Run:
+    """One piece of diffusion: fingers in x order, the x of its two Activ ends, and the
+    contacted diffusions as x and net."""
     kind: str
-    activ: list = field(default_factory=list)
-    poly: dict = field(default_factory=dict)
+    fingers: list
+    left: int
+    right: int
     contacts: dict = field(default_factory=dict)
-    psd: list = field(default_factory=list)
+
+
+@dataclass
+class Drawn:
+    activ: list
+    poly: dict
+    contacts: dict
 
 
 def end_width(frame):
@@ -31,10 +45,12 @@ def end_width(frame):
 
 
 def edge_margin(frame):
-    """Activ, GatPoly and Metal1 keep half their spacing from a cell's side."""
+    """Activ, GatPoly and Metal1 keep half their spacing from a cell's side, and P
+    Activ keeps its pSD enclosure with the pSD that the template draws past the side."""
     rule = frame.rule
     half = -(-max(rule["Act.b"], rule["Gat.b"], rule["M1.b"]) // 2)
-    return -(-half // frame.grid) * frame.grid
+    margin = max(half, rule["pSD.c"] - frame.psd_past_side)
+    return -(-margin // frame.grid) * frame.grid
 
 
 def slot_width(frame, kind):
@@ -45,7 +61,7 @@ def slot_width(frame, kind):
     if kind == "padded":
         # uncontacted, but wide enough for a poly contact pad beside the next finger
         pad_half = rule["Cnt.a"] // 2 + rule["Cnt.d"]
-        return max(rule["Gat.b"], pad_half + rule["Gat.b"] + rule["Gat.a"] // 2 - rule["Gat.a"])
+        return max(rule["Gat.b"], pad_half + rule["Gat.b"] - rule["Gat.a"] // 2)
     if kind == "contact":
         return 2 * rule["Cnt.f"] + rule["Cnt.a"]
     if kind == "break":
@@ -57,88 +73,61 @@ def contacted_pitch(frame):
     return frame.rule["Gat.a"] + slot_width(frame, "contact")
 
 
-def contact_rows(frame, kind, width):
-    """Centres of the contacts that fit a diffusion of this width, from the channel side."""
-    rows = frame.n_contact_rows if kind == "n" else frame.p_contact_rows
-    rule = frame.rule
-    reach = rule["Cnt.c"] + rule["Cnt.a"] // 2
-    if kind == "n":
-        bottom = frame.n_top - width
-        return [y for y in rows if y - reach >= bottom]
-    top = frame.p_bottom + width
-    return [y for y in rows if y + reach <= top]
-
-
-def span(frame, kind, width):
-    """Vertical extent of a diffusion of this width."""
-    if kind == "n":
-        return frame.n_top - width, frame.n_top
-    return frame.p_bottom, frame.p_bottom + width
-
-
-def strip(frame, kind, fingers, contacts, left, right):
-    """Draws one strip from its fingers (in x order), the x of its contact columns
-    and the x of its two Activ ends."""
+def draw(frame, run, supplies=("VSS", "VDD")):
+    """Activ, poly and contacts of one run."""
     rule = frame.rule
     length = rule["Gat.a"]
-    result = Strip(kind)
-    if not fingers:
-        raise ValueError("a strip needs at least one transistor")
+    if not run.fingers:
+        raise ValueError("a run needs at least one finger")
 
-    # Activ, stepping at the middle of each diffusion between fingers
-    bounds = [left]
-    for before, after in zip(fingers, fingers[1:]):
+    # Activ, stepping at the middle of each diffusion between fingers, except that a
+    # finger whose diffusion is not covered by its neighbour's keeps its drain extension
+    reach = rule["Act.c"] + length // 2
+    bounds = [run.left]
+    for before, after in zip(run.fingers, run.fingers[1:]):
         bounds.append((before.x + after.x) // 2)
-    bounds.append(right)
-    for index, finger in enumerate(fingers):
-        frame.check_width(kind, finger.width)
-        low, high = span(frame, kind, finger.width)
-        result.activ.append(Rect(bounds[index], low, bounds[index + 1], high))
+    bounds.append(run.right)
+    activ = []
+    for index, finger in enumerate(run.fingers):
+        left, right = bounds[index], bounds[index + 1]
+        for neighbour, toward in ((run.fingers[index - 1] if index else None, -1),
+                                  (run.fingers[index + 1] if index + 1 < len(run.fingers) else None, 1)):
+            if neighbour is None or (neighbour.low <= finger.low and finger.high <= neighbour.high):
+                continue
+            edge = finger.x + toward * reach
+            if abs(neighbour.x - edge) < length // 2 + rule["Gat.d"]:
+                raise ValueError(f"the finger at x = {finger.x} nm steps to a narrower neighbour "
+                                 "too close for its drain extension")
+            if toward < 0:
+                left = min(left, edge)
+            else:
+                right = max(right, edge)
+        activ.append(Rect(left, finger.low, right, finger.high))
 
     # straight fingers with their end caps
-    for finger in fingers:
-        low, high = span(frame, kind, finger.width)
-        result.poly[finger.device] = Rect(finger.x - length // 2, low - rule["Gat.c"],
-                                          finger.x + length - length // 2, high + rule["Gat.c"])
+    poly = {finger.device: Rect(finger.x - length // 2, finger.low - rule["Gat.c"],
+                                finger.x + length - length // 2, finger.high + rule["Gat.c"])
+            for finger in run.fingers}
 
-    # contact stacks, sized by the narrower of the two sides
-    for x in contacts:
-        widths = [activ.height for activ in result.activ if activ.x0 <= x <= activ.x1]
-        if not widths:
-            raise ValueError(f"contact column at {x} nm lies off the strip")
-        rows = contact_rows(frame, kind, min(widths))
+    # A supply diffusion reaches its rail's tap through a neck of Activ, as the kit's
+    # clock inverters do, so that it needs no contact and no Metal1 strap.
+    spots = {}
+    half_neck = slot_width(frame, "contact") // 2 - rule["Gat.d"]
+    for x, net in run.contacts.items():
+        sides = [piece for piece in activ if piece.x0 <= x <= piece.x1]
+        if not sides:
+            raise ValueError(f"contact column at {x} nm lies off the run")
+        low = max(piece.y0 for piece in sides)
+        high = min(piece.y1 for piece in sides)
+        if net in supplies:
+            if run.kind == "n":
+                activ.append(Rect(x - half_neck, -frame.tap_half, x + half_neck, max(piece.y0 for piece in sides)))
+            else:
+                activ.append(Rect(x - half_neck, min(piece.y1 for piece in sides), x + half_neck,
+                                  frame.height + frame.tap_half))
+            continue
+        rows = frame.contact_spots(low, high)
         if not rows:
-            raise ValueError(f"no contact fits a diffusion of {min(widths)} nm")
-        result.contacts[x] = [centred(x, y, rule["Cnt.a"], rule["Cnt.a"]) for y in rows]
-
-    if kind == "p":
-        box = result.activ[0]
-        for activ in result.activ[1:]:
-            box = box.union(activ)
-        result.psd.append(Rect(box.x0 - rule["pSD.c"], box.y0 - rule["pSD.i"],
-                               box.x1 + rule["pSD.c"], box.y1 + rule["pSD.i"]))
-    return result
-
-
-def series_strip(frame, kind, widths, contacted, x_start=None, gates=None):
-    """A strip at the smallest pitch: fingers of the given widths, and for each
-    diffusion between them whether it is contacted. Both ends are contacted."""
-    rule = frame.rule
-    if len(contacted) != len(widths) - 1:
-        raise ValueError("one contacted flag is needed for each inner diffusion")
-    margin = edge_margin(frame) if x_start is None else x_start
-    length = rule["Gat.a"]
-    gates = gates or [f"g{index}" for index in range(len(widths))]
-    x = margin + end_width(frame) + length // 2
-    fingers, contacts = [], [margin + rule["Cnt.c"] + rule["Cnt.a"] // 2]
-    for index, width in enumerate(widths):
-        fingers.append(Finger(x, width, gates[index], f"M{index}"))
-        if index < len(contacted):
-            kind_of = "contact" if contacted[index] else "internal"
-            gap = slot_width(frame, kind_of)
-            if contacted[index]:
-                contacts.append(x + length - length // 2 + gap // 2)
-            x += length + gap
-    last = fingers[-1].x + length - length // 2
-    contacts.append(last + rule["Cnt.f"] + rule["Cnt.a"] // 2)
-    return strip(frame, kind, fingers, contacts, margin, last + end_width(frame))
+            raise ValueError(f"no contact fits the diffusion from {low} to {high} nm at x = {x} nm")
+        spots[x] = rows
+    return Drawn(activ, poly, spots)

@@ -1,12 +1,10 @@
-"""Row template: rails, taps, wells and implants of one 3.78 um CoreSite row cell,
-and the heights that the strips and routing rows derive from the rule table.
+"""Row template: rails, taps, wells and implants of one 3.78 um CoreSite row cell, the
+limits of the two strips and the routing rows, all from the rule table.
 
 All lengths are integer nanometres, so that shapes compare exactly on the 5 nm grid.
 """
 
 from dataclasses import dataclass
-
-from ..circuits import mobility_ratio
 
 
 def nm(value):
@@ -50,17 +48,17 @@ class Rect:
         dy = max(0, other.y0 - self.y1, self.y0 - other.y1)
         return (dx * dx + dy * dy) ** 0.5
 
-    def joins(self, other):
-        """True where the two share an area or an edge of positive length."""
-        ox = min(self.x1, other.x1) - max(self.x0, other.x0)
-        oy = min(self.y1, other.y1) - max(self.y0, other.y0)
-        return ox >= 0 and oy >= 0 and (ox > 0 or oy > 0) and not (ox == 0 and oy == 0)
+    def overlaps(self, other):
+        return min(self.x1, other.x1) > max(self.x0, other.x0) and min(self.y1, other.y1) > max(self.y0, other.y0)
 
-    def run(self, other):
-        """Length over which the two face each other, in x or in y."""
+    def touches(self, other):
+        """Overlapping, or sharing an edge of positive length."""
         ox = min(self.x1, other.x1) - max(self.x0, other.x0)
         oy = min(self.y1, other.y1) - max(self.y0, other.y0)
-        return max(ox, oy)
+        return ox >= 0 and oy >= 0 and (ox > 0 or oy > 0)
+
+    def inside(self, other):
+        return other.x0 <= self.x0 and self.x1 <= other.x1 and other.y0 <= self.y0 and self.y1 <= other.y1
 
 
 def centred(x, y, width, height):
@@ -68,11 +66,10 @@ def centred(x, y, width, height):
 
 
 class Frame:
-    """Heights of the template, the strips and the routing rows for the rule table."""
+    """Heights of the template, the strip limits and the routing rows for the rule table."""
 
-    def __init__(self, rules, ratio=None):
+    def __init__(self, rules):
         self.rules = rules
-        ratio = mobility_ratio() / 2 if ratio is None else ratio
         rule = {name: nm(value) for name, value in rules.values.items()}
         tpl = {name: nm(value) for name, value in rules.template.items()}
         self.rule = rule
@@ -89,64 +86,44 @@ class Frame:
         self.nwell_bottom = tpl["nwell_bottom"]
         self.nwell_top = self.height + tpl["nwell_above_top"]
         self.nwell_past_side = tpl["nwell_past_side"]
+        self.strip = {"n": tpl["n_strip_height"], "p": tpl["p_strip_height"]}
 
-        # strip limits: N gates clear of the tap's pSD and of the region's, P gates inside it
-        contact = rule["Cnt.a"]
-        self.contact_pitch = contact + rule["Cnt.b"]
-        self.m1_pitch = rule["M1.a"] + rule["M1.b"]
-        n_gate_bottom = self.psd_tap_half + rule["pSD.j"]
-        n_top_limit = min(self.psd_bottom - rule["pSD.j"], self.nwell_bottom - rule["NW.d"])
-        p_gate_top = self.psd_top - rule["pSD.i"]
-        p_bottom_limit = max(self.psd_bottom + rule["pSD.i"], self.nwell_bottom + rule["NW.c"])
+        # N gates clear of both pSD regions and the NWell, P gates inside the pSD region
+        self.n_floor = self.psd_tap_half + rule["pSD.j"]
+        self.n_ceiling = min(self.psd_bottom - rule["pSD.j"], self.nwell_bottom - rule["NW.d"])
+        self.p_floor = max(self.psd_bottom + rule["pSD.i"], self.nwell_bottom + rule["NW.c"])
+        self.p_ceiling = self.psd_top - rule["pSD.i"]
+        for kind, low, high in (("n", self.n_floor, self.n_ceiling), ("p", self.p_floor, self.p_ceiling)):
+            if high - low < self.strip[kind]:
+                raise ValueError(f"the {kind.upper()} strip of {self.strip[kind]} nm does not fit "
+                                 f"between {low} and {high} nm")
 
-        # Contact bars get a sideways end cap on their channel side, so a channel row
-        # only needs Metal1 spacing from the contact itself.
-        contact_to_row = contact // 2 + rule["M1.b"] + rule["M1.a"] // 2
-        poly_contact_clear = rule["Cnt.e"] + contact // 2
-        edge_to_contact = rule["Cnt.c"] + contact // 2
+        self.contact_pitch = rule["Cnt.a"] + rule["Cnt.b"]
+        self.contact_reach = rule["Cnt.a"] // 2 + rule["Cnt.c"]
 
-        # The channel holds three Metal1 rows. The height left over for the two strips
-        # is split in the width ratio that the sizing gives the devices.
-        rows_below = poly_contact_clear
-        channel = 2 * self.m1_pitch
-        rows_above = contact_to_row - edge_to_contact
-        strips = (p_gate_top - n_gate_bottom) - rows_below - channel - rows_above
-        n_share = self.snap_down(strips / (1 + ratio))
-        self.n_top = min(n_gate_bottom + n_share, n_top_limit)
-        self.n_width_max = self.n_top - n_gate_bottom
-
-        n_contact = self.n_top - edge_to_contact
-        channel_low = max(n_contact + contact_to_row, self.n_top + poly_contact_clear)
-        self.channel_rows = [channel_low + index * self.m1_pitch for index in range(3)]
-        p_contact = self.channel_rows[-1] + contact_to_row
-        self.p_bottom = max(p_bottom_limit, p_contact - edge_to_contact)
-        self.p_width_max = p_gate_top - self.p_bottom
-
-        self.row_low = self.rail_half + rule["M1.e"] + rule["M1.a"] // 2
-        self.row_high = self.height - self.row_low
-        self.n_contact_rows = []
-        y = n_contact
-        while y - edge_to_contact >= self.n_top - self.n_width_max:
-            self.n_contact_rows.append(y)
-            y -= self.contact_pitch
-        self.p_contact_rows = []
-        y = self.p_bottom + edge_to_contact
-        while y + edge_to_contact <= self.p_bottom + self.p_width_max:
-            self.p_contact_rows.append(y)
-            y += self.contact_pitch
-
-        rows = {self.row_low, self.row_high, *self.n_contact_rows, *self.p_contact_rows,
-                *self.channel_rows}
-        self.rows = sorted(rows)
+        # Rows are half a Metal1 pitch apart, so that a contact or a wire may sit on
+        # either of two neighbouring rows; the spacing model keeps wires two rows apart.
+        self.row_pitch = (rule["M1.a"] + rule["M1.b"]) // 2
+        low = self.rail_half + rule["M1.e"] + rule["M1.a"] // 2
+        high = self.height - low
+        self.rows = list(range(low, high + 1, self.row_pitch))
 
     def snap_down(self, value):
-        return int(value // self.grid) * self.grid
+        return value // self.grid * self.grid
 
-    def check_width(self, kind, width):
-        limit = self.n_width_max if kind == "n" else self.p_width_max
-        if width > limit:
-            raise ValueError(f"a {kind.upper()} device of {width / 1000:.3f} um does not fit "
-                             f"the strip ({limit / 1000:.3f} um at most)")
+    def extent(self, kind, width, align):
+        """Diffusion under a gate of this width, against the channel side (inner) or
+        the rail side (outer) of its strip."""
+        if width > self.strip[kind]:
+            raise ValueError(f"a {kind.upper()} finger of {width / 1000:.3f} um does not fit "
+                             f"the strip ({self.strip[kind] / 1000:.3f} um at most)")
+        if kind == "n":
+            return (self.n_ceiling - width, self.n_ceiling) if align == "inner" else (self.n_floor, self.n_floor + width)
+        return (self.p_floor, self.p_floor + width) if align == "inner" else (self.p_ceiling - width, self.p_ceiling)
+
+    def contact_spots(self, low, high):
+        """Rows that take a contact inside the diffusion from low to high."""
+        return [y for y in self.rows if y - self.contact_reach >= low and y + self.contact_reach <= high]
 
     def template_shapes(self, width):
         """Rails, taps with their contacts, NWell, pSD and the boundary, by layer."""
@@ -158,12 +135,10 @@ class Frame:
         shapes["Metal1"].append(Rect(0, top - self.rail_half, width, top + self.rail_half))
         shapes["Activ"].append(Rect(0, -self.tap_half, width, self.tap_half))
         shapes["Activ"].append(Rect(0, top - self.tap_half, width, top + self.tap_half))
-        half = rule["Cnt.a"] // 2
         for site in range(width // self.site):
             x = site * self.site + self.site // 2
             shapes["Cont"].append(centred(x, 0, rule["Cnt.a"], rule["Cnt.a"]))
             shapes["Cont"].append(centred(x, top, rule["Cnt.a"], rule["Cnt.a"]))
-        assert half + rule["Cnt.g2"] <= self.psd_tap_half
         shapes["pSD"].append(Rect(-self.psd_past_side, -self.psd_tap_half,
                                   width + self.psd_past_side, self.psd_tap_half))
         shapes["pSD"].append(Rect(-self.psd_past_side, self.psd_bottom,

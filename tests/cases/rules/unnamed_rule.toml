@@ -14,6 +14,7 @@ kit = "ihp-sg13g2"
 # Activ
 "Act.a" = 0.15
 "Act.b" = 0.21
+"Act.c" = 0.23
 
 # GatPoly
 "Gat.a" = 0.13
@@ -80,8 +81,9 @@ kit = "ihp-sg13g2"
 "NWell.drawing" = [31, 0]
 "prBoundary.boundary" = [189, 4]
 
-# Written by tech/measure_kit.py; the numbers are in um, relative to the cell's
-# origin and its top edge.
+# Written by tech/measure_kit.py. The numbers are in um. Edges are relative to the
+# cell's origin and its top edge, and the strip heights are the widths of the cell's
+# widest single N and P fingers.
 [template]
 cell_height = { value = 3.78, cell = "sg13g2_dfrbp_1" }
 site_width = { value = 0.48, cell = "sg13g2_dfrbp_1" }
@@ -94,3 +96,5 @@ psd_region_bottom = { value = 1.66, cell = "sg13g2_dfrbp_1" }
 psd_region_top = { value = 3.6, cell = "sg13g2_dfrbp_1" }
 psd_past_side = { value = 0.07, cell = "sg13g2_dfrbp_1" }
 tap_activ_half = { value = 0.15, cell = "sg13g2_dfrbp_1" }
+n_strip_height = { value = 0.74, cell = "sg13g2_dfrbp_1" }
+p_strip_height = { value = 1.12, cell = "sg13g2_dfrbp_1" }

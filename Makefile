@@ -3,7 +3,7 @@
 PYTHON_HOST ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CELLS := sg13seq_dfsbp_1
+CELLS := sg13seq_dfsbp_1 sg13seq_edfrbp_1
 CELL ?= sg13seq_dfsbp_1
 export PDK := ihp-sg13g2
 

@@ -77,16 +77,9 @@ class Cell:
     spacing: list = None
 
     def __post_init__(self):
-        boundaries = len(self.stages) - 1
         if self.spacing is None:
-            self.spacing = [0] * boundaries
-        if len(self.spacing) != boundaries:
-            raise CircuitError(f"{self.name} has {len(self.stages)} stages, so its spacing needs "
-                               f"{boundaries} entries, not {len(self.spacing)}")
-        for units in self.spacing:
-            if isinstance(units, bool) or not isinstance(units, int) or units < 0:
-                raise CircuitError(f"{self.name} has a spacing entry {units!r}; "
-                                   "a whole number of contacted pitches is expected")
+            self.spacing = [0] * (len(self.stages) - 1)
+        check_spacing(self, self.spacing)
 
     @property
     def ports(self):
@@ -101,6 +94,18 @@ class Cell:
         for device in self.transistors():
             names.update((device.drain, device.gate, device.source))
         return names
+
+
+def check_spacing(cell, spacing):
+    """Room at each stage boundary: one whole, non-negative number per boundary."""
+    boundaries = len(cell.stages) - 1
+    if len(spacing) != boundaries:
+        raise CircuitError(f"{cell.name} has {len(cell.stages)} stages, so its spacing needs "
+                           f"{boundaries} entries, not {len(spacing)}")
+    for units in spacing:
+        if isinstance(units, bool) or not isinstance(units, int) or units < 0:
+            raise CircuitError(f"{cell.name} has a spacing entry {units!r}; "
+                               "a whole number of contacted pitches is expected")
 
 
 def mobility_ratio(path=DEVICES_FILE):
@@ -260,11 +265,11 @@ def dfsbp_1(build):
         build.latch("master", "d1", "m", "mb", on="clkn", off="clkp", drive=1,
                     keeper_drive=KEEPER),
         build.nand2("mgate", "m", "SET_B", "mb", drive=0.875),
-        build.inverter("mbuf", "mb", "mbb", drive=1),
         build.inverter("clkinv", "CLK", "clkn", drive=OUTPUT),
         build.inverter("clkbuf", "clkn", "clkp", drive=OUTPUT),
         build.latch("slave", "mb", "s", "t", on="clkp", off="clkn", drive=1,
                     keeper_drive=KEEPER, control="SET_B"),
+        build.inverter("mbuf", "mb", "mbb", drive=1),
         build.latch("slavet", "mbb", "t", "s", on="clkp", off="clkn", drive=1,
                     keeper_drive=KEEPER),
         build.inverter("qdrive", "t", "Q", drive=OUTPUT),
@@ -275,7 +280,7 @@ def dfsbp_1(build):
         outputs=["Q", "Q_N"],
         inputs=["CLK", "D", "SET_B"],
         stages=stages,
-        spacing=[0, 1, 1, 0, 1, 5, 4, 0, 0],
+        spacing=[2, 0, 0, 2, 2, 0, 1, 1, 0],
         function={"clocked_on": "CLK", "next_state": "D", "preset": "!SET_B",
                   "Q": "IQ", "Q_N": "IQN"},
     )
@@ -295,11 +300,11 @@ def edfrbp_1(build):
         build.latch("master", "db", "m", "mb", on="clkn", off="clkp", drive=1,
                     keeper_drive=KEEPER, control="RESET_B"),
         build.inverter("mdrive", "m", "mb", drive=1.75),
-        build.inverter("mbuf", "mb", "mbb", drive=1),
         build.inverter("clkinv", "CLK", "clkn", drive=OUTPUT),
         build.inverter("clkbuf", "clkn", "clkp", drive=OUTPUT),
         build.latch("slave", "mb", "s", "t", on="clkp", off="clkn", drive=1,
                     keeper_drive=KEEPER),
+        build.inverter("mbuf", "mb", "mbb", drive=1),
         build.latch("slavet", "mbb", "t", "s", on="clkp", off="clkn", drive=1,
                     keeper_drive=KEEPER, control="RESET_B"),
         build.inverter("qdrive", "t", "Q", drive=OUTPUT),

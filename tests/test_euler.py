@@ -1,5 +1,6 @@
 """Checks of the shared Euler trail search on the pull-down and pull-up graphs."""
 
+import networkx as nx
 import pytest
 
 from sg13seq.circuits import GROUND, POWER, Sizer, Stage, StageBuilder, Transistor
@@ -11,6 +12,11 @@ N, P = 0, 1
 @pytest.fixture
 def build():
     return StageBuilder(Sizer(0.005, ratio=2.7))
+
+
+def latch(build, on="clkn", off="clkp", control=None):
+    return build.latch("l", "d", "m", "mb", on=on, off=off, drive=1, keeper_drive=1 / 3,
+                       control=control)
 
 
 def side_gates(pairs, trail, side):
@@ -72,12 +78,13 @@ def test_nand2_side_graphs(build):
     assert {data["gate"] for _, _, data in up.edges(data=True)} == {"A", "B"}
 
 
-def test_side_graph_keys_are_pair_indices(build):
-    stage = build.clocked_nand2("c", "A", "B", "Y", "clkp", "clkn", drive=1)
+@pytest.mark.parametrize("control, count", [(None, 3), ("R", 4)])
+def test_side_graph_keys_are_pair_indices(build, control, count):
+    stage = latch(build, control=control)
 
     for side in (N, P):
         graph = side_graph(stage.pairs, side)
-        assert sorted(key for _, _, key in graph.edges(keys=True)) == [0, 1, 2]
+        assert sorted(key for _, _, key in graph.edges(keys=True)) == list(range(count))
 
 
 # stage with a shared path
@@ -165,8 +172,8 @@ def test_stage_trails_limit():
 # direction of a trail
 SHARED_PATH_STAGES = {
     "nand2": lambda build: build.nand2("g", "A", "B", "Y", drive=1),
-    "clocked_nand2": lambda build: build.clocked_nand2("c", "A", "B", "Y", "clkp", "clkn", drive=1),
-    "clocked_inverter": lambda build: build.clocked_inverter("k", "A", "Y", "clkn", "clkp", drive=1),
+    "latch": lambda build: latch(build),
+    "control_latch": lambda build: latch(build, control="R"),
 }
 
 
@@ -174,9 +181,11 @@ SHARED_PATH_STAGES = {
 def test_reversed_trail_is_valid(build, name):
     stage = SHARED_PATH_STAGES[name](build)
 
-    for trail in joint_trails(stage.pairs):
+    trails = [trail for alternative in stage_trails(stage.pairs) for trail in alternative]
+    assert trails
+    for trail in trails:
         backwards = trail.reversed()
-        assert_valid(stage.pairs, backwards)
+        assert_valid(stage.pairs, backwards, members=trail.gates)
         assert backwards.gates == tuple(reversed(trail.gates))
         for side in (N, P):
             forwards = side_gates(stage.pairs, trail, side)
@@ -192,18 +201,17 @@ def test_reversed_trails_are_found_too(build):
     assert all(trail.reversed() in trails for trail in trails)
 
 
-# clocked NAND, whose pull-up side is a cycle
-def test_clocked_nand_pull_up_is_a_cycle(build):
-    stage = build.clocked_nand2("c", "A", "B", "Y", "clkp", "clkn", drive=1)
-    up = side_graph(stage.pairs, P)
-
-    assert up.number_of_nodes() == 3
-    assert up.number_of_edges() == 3
-    assert all(degree == 2 for _, degree in up.degree())
+# latch: transmission gate and keeper paired by clock phase
+def clock_columns(pairs, trail, phase):
+    down = side_gates(pairs, trail, N)
+    up = side_gates(pairs, trail, P)
+    return [column for column, n_gate, p_gate in zip(trail.columns, down, up)
+            if n_gate == p_gate == phase]
 
 
-def test_clocked_nand_has_one_trail(build):
-    stage = build.clocked_nand2("c", "A", "B", "Y", "clkp", "clkn", drive=1)
+@pytest.mark.parametrize("on, off", [("clkn", "clkp"), ("clkp", "clkn")])
+def test_latch_has_one_trail(build, on, off):
+    stage = latch(build, on=on, off=off)
 
     trails = joint_trails(stage.pairs)
     assert len(trails) == 2
@@ -212,13 +220,60 @@ def test_clocked_nand_has_one_trail(build):
 
     [[trail]] = stage_trails(stage.pairs)
     assert_valid(stage.pairs, trail)
-    down = side_gates(stage.pairs, trail, N)
-    up = side_gates(stage.pairs, trail, P)
-    assert trail.gates in ((0, 1, 2), (2, 1, 0))
+    assert trail.gates in ((0, 2, 1), (1, 2, 0))
+    for phase in (on, off):
+        assert len(clock_columns(stage.pairs, trail, phase)) == 1
 
-    # the clock pair has opposite phases over each other, the inputs match
-    for column, n_gate, p_gate in zip(trail.columns, down, up):
-        if column.pair == 0:
-            assert (n_gate, p_gate) == ("clkp", "clkn")
-        else:
-            assert n_gate == p_gate
+
+def test_latch_keeper_data_column_lies_between_the_clocks(build):
+    stage = latch(build)
+
+    [[trail]] = stage_trails(stage.pairs)
+    middle = trail.columns[1]
+    assert (middle.n_left, middle.n_right) in (("m", "l_n1"), ("l_n1", "m"))
+    assert (middle.p_left, middle.p_right) in (("m", "l_p"), ("l_p", "m"))
+    first, last = trail.ends()
+    assert {first, last} == {("d", POWER), (GROUND, "d")}
+
+
+# latch with a control, whose pull-up side holds a cycle
+def test_control_latch_pull_up_holds_a_cycle(build):
+    stage = latch(build, control="R")
+    up = side_graph(stage.pairs, P)
+    down = side_graph(stage.pairs, N)
+
+    [cycle] = nx.cycle_basis(nx.Graph(up))
+    assert set(cycle) == {"m", "l_p", POWER}
+    assert up.degree("m") == 3
+    assert up.degree("d") == 1
+    assert sorted(degree for _, degree in down.degree()) == [1, 1, 2, 2, 2]
+
+
+def test_control_latch_needs_two_trails(build):
+    stage = latch(build, control="R")
+
+    assert joint_trails(stage.pairs) == []
+    alternatives = stage_trails(stage.pairs)
+    assert alternatives
+    for alternative in alternatives:
+        assert len(alternative) == 2
+        used = [pair for trail in alternative for pair in trail.gates]
+        assert sorted(used) == [0, 1, 2, 3]
+        for trail in alternative:
+            assert_valid(stage.pairs, trail, members=trail.gates)
+
+
+@pytest.mark.parametrize("on, off", [("clkn", "clkp"), ("clkp", "clkn")])
+def test_control_latch_has_a_column_for_each_clock_phase(build, on, off):
+    stage = latch(build, on=on, off=off, control="R")
+
+    for alternative in stage_trails(stage.pairs):
+        for phase in (on, off):
+            found = [column for trail in alternative for column in clock_columns(stage.pairs, trail, phase)]
+            assert len(found) >= 1
+
+
+# missing input
+def test_empty_stage_fails():
+    with pytest.raises(ValueError, match="no placement in trails"):
+        stage_trails([])

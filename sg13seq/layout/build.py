@@ -132,13 +132,14 @@ def route(grid, nets, report):
     router = Router(grid, nets)
     try:
         router.run()
-        return {net.name: list(net.held) for net in router.nets.values()}, f"negotiated, {router.rounds_run} rounds"
+        return {net.signal: list(net.held) for net in router.nets.values()}, f"negotiated, {router.rounds_run} rounds"
     except RoutingError as error:
         report(f"negotiated congestion stopped: {error}; trying the exact model")
         first = error
-    held = exact.solve(grid, nets)
+    hint = {net.signal: list(net.held) for net in router.nets.values()}
+    held, reason = exact.solve(grid, nets, hint)
     if held is None:
-        raise first
+        raise RoutingError(f"{first}, and the exact model is {reason}", nets=first.nets, places=first.places)
     return held, "exact model"
 
 
@@ -151,7 +152,7 @@ def build(rules, cell, spacing=None, limit=WIDENINGS, report=print):
         try:
             layout = assemble(frame, cell, placement, report)
         except RoutingError as error:
-            if len(widenings) >= limit:
+            if len(widenings) >= limit or not placement.boundaries:
                 raise RoutingError(f"{cell.name} does not route after {limit} widenings; "
                                    f"nets left: {', '.join(error.nets) or 'none named'} ({error})",
                                    nets=error.nets) from error

@@ -74,6 +74,8 @@ def contacted_pitch(frame):
 
 
 def draw(frame, run, supplies=("VSS", "VDD")):
+    """Activ, poly and the contact rows of one run; supplies are the N and the P
+    strip's own supply nets."""
     """Activ, poly and contacts of one run."""
     rule = frame.rule
     length = rule["Gat.a"]
@@ -119,7 +121,10 @@ def draw(frame, run, supplies=("VSS", "VDD")):
             raise ValueError(f"contact column at {x} nm lies off the run")
         low = max(piece.y0 for piece in sides)
         high = min(piece.y1 for piece in sides)
-        if net in supplies:
+        own = (supplies[0] if run.kind == "n" else supplies[1]) if supplies else None
+        if net in supplies and net != own:
+            raise ValueError(f"a {run.kind.upper()} diffusion on {net} at x = {x} nm can't reach its rail")
+        if net == own:
             if run.kind == "n":
                 activ.append(Rect(x - half_neck, -frame.tap_half, x + half_neck, max(piece.y0 for piece in sides)))
             else:

@@ -64,6 +64,7 @@ class Grid:
         _group(self.fixed)
         self.elements = []
         self.node = {}
+        self.points = {}
         self.wire = {}
         self.port = {}
         self.adjacent = defaultdict(list)
@@ -94,6 +95,7 @@ class Grid:
                 for r, y in enumerate(self.rows):
                     self.node[layer, c, r] = self._add(
                         "node", (), [(layer, centred(x, y, size[layer], size[layer]))], 0, (layer, c, r))
+                    self.points[self.node[layer, c, r]] = (x, y)
 
         # wires; poly costs more than Metal1 for its resistance and because gates need it
         weight = {M1: 1.0, POLY: 2.5}

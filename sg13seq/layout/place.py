@@ -13,7 +13,7 @@ from dataclasses import dataclass, field
 from itertools import permutations
 
 from .. import euler
-from ..circuits import GROUND, POWER, CircuitError
+from ..circuits import GROUND, POWER, check_spacing
 from . import device
 
 
@@ -86,9 +86,20 @@ def slot_kinds(left, right, pairs_left, pairs_right, internal, room):
     return kinds
 
 
-def slot(frame, kinds, room):
+def boundary(frame, left, right, pairs_left, pairs_right, internal, room):
+    """Kinds and width of the slot between two columns with some room."""
+    kinds = slot_kinds(left, right, pairs_left, pairs_right, internal, room)
+    natural = slot(frame, slot_kinds(left, right, pairs_left, pairs_right, internal, 0), 0)
+    return kinds, slot(frame, kinds, room, natural)
+
+
+def slot(frame, kinds, room, natural=None):
+    """Gate edge to gate edge across one slot. Room of k pitches makes the slot k
+    contacted pitches wider than it would be without, and at least a break."""
     widest = max(device.slot_width(frame, kinds["n"]), device.slot_width(frame, kinds["p"]))
-    return widest + room * device.contacted_pitch(frame)
+    if not room:
+        return widest
+    return max(widest, natural + room * device.contacted_pitch(frame))
 
 
 @dataclass
@@ -115,8 +126,7 @@ def sequence(frame, cell, chosen, spacing, internal):
     gate_x, slots = [x], []
     for (stage_a, _, _, pairs_a, left), (stage_b, _, _, pairs_b, right) in zip(columns, columns[1:]):
         room = spacing[stage_a] if stage_a != stage_b else 0
-        kinds = slot_kinds(left, right, pairs_a, pairs_b, internal, room)
-        gap = slot(frame, kinds, room)
+        kinds, gap = boundary(frame, left, right, pairs_a, pairs_b, internal, room)
         slots.append((kinds, gap, stage_a != stage_b))
         x += length + gap
         gate_x.append(x)
@@ -127,7 +137,7 @@ def sequence(frame, cell, chosen, spacing, internal):
 
 # Each more diffusion contact of a net costs about one contacted pitch of wire.
 CONTACT_COST = 500
-ALIGN = "outer"
+ALIGN = {"n": "inner", "p": "outer"}
 
 
 def _cost(frame, order, wiring_weight):
@@ -191,8 +201,7 @@ def choose(frame, cell, spacing, wiring_weight=0.5):
             choice = None
             for (n_right, p_right), (cost, previous) in sorted(ends.items(), key=lambda item: item[1][1]):
                 left = previous_options[previous][-1].columns[-1]
-                join = slot(frame, slot_kinds(left, first, previous_pairs, pairs, internal, spacing[index - 1]),
-                            spacing[index - 1])
+                join = boundary(frame, left, first, previous_pairs, pairs, internal, spacing[index - 1])[1]
                 total = cost + join + own
                 if choice is None or total < choice[0]:
                     choice = (total, previous)
@@ -228,9 +237,7 @@ def choose(frame, cell, spacing, wiring_weight=0.5):
 def place(frame, cell, spacing=None, align=None):
     """Columns, diffusion runs and routing columns of a cell."""
     spacing = list(cell.spacing if spacing is None else spacing)
-    if len(spacing) != len(cell.stages) - 1:
-        raise CircuitError(f"{cell.name} has {len(cell.stages)} stages, so its spacing needs "
-                           f"{len(cell.stages) - 1} entries, not {len(spacing)}")
+    check_spacing(cell, spacing)
     chosen, internal = choose(frame, cell, spacing)
     return arrange(frame, cell, chosen, spacing, internal, align or {})
 
@@ -253,7 +260,7 @@ def arrange(frame, cell, chosen, spacing, internal, align):
         counts[transistor.name] += 1
         name = f"{transistor.name}.{counts[transistor.name]}"
         width = round(transistor.finger_width * 1000)
-        low, high = frame.extent(kind, width, align.get(name, ALIGN))
+        low, high = frame.extent(kind, width, align.get(name, ALIGN[kind]))
         return device.Finger(x, low, high, transistor.gate, name)
 
     for index, (x, (stage_index, _, stage, pairs, column)) in enumerate(zip(order.gate_x, order.columns)):

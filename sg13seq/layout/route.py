@@ -37,7 +37,7 @@ class Router:
     HISTORY_STEP = 200.0
     REACH = 6
 
-    def __init__(self, grid, nets, rounds=80):
+    def __init__(self, grid, nets, rounds=150):
         self.grid = grid
         self.nets = {net.name: net for net in nets}
         self.order = [net.name for net in nets]
@@ -91,12 +91,13 @@ class Router:
         grid = self.grid
         owner = grid.owner
         low, high = window
+        guess = self._estimate(targets)
         best = {vertex: 0.0 for vertex in sources}
         back = {}
-        heap = [(0.0, vertex) for vertex in sorted(sources)]
+        heap = [(guess(vertex), 0.0, vertex) for vertex in sorted(sources)]
         heapq.heapify(heap)
         while heap:
-            cost, vertex = heapq.heappop(heap)
+            _, cost, vertex = heapq.heappop(heap)
             if cost > best.get(vertex, float("inf")):
                 continue
             if vertex in targets:
@@ -128,8 +129,34 @@ class Router:
                 if total < best.get(other, float("inf")):
                     best[other] = total
                     back[other] = (arc, vertex)
-                    heapq.heappush(heap, (total, other))
+                    heapq.heappush(heap, (total + guess(other), total, other))
         return None
+
+    def _estimate(self, targets):
+        """A lower bound of the cost from a vertex to the targets: the Metal1 length to
+        their bounding box, since no step costs less per nm."""
+        grid = self.grid
+        if grid.port["pin"] in targets:
+            return lambda vertex: 0.0
+        xs, ys = [], []
+        for vertex in targets:
+            place = grid.elements[vertex].place
+            if grid.elements[vertex].kind == "node":
+                xs.append(grid.columns[place[1]])
+                ys.append(grid.rows[place[2]])
+            else:
+                xs.append(grid.columns[place[1]])
+                ys.extend((grid.rows[0], grid.rows[-1]))
+        x0, x1, y0, y1 = min(xs), max(xs), min(ys), max(ys)
+        points = grid.points
+
+        def guess(vertex):
+            point = points.get(vertex)
+            if point is None:
+                return 0.0
+            x, y = point
+            return max(0, x0 - x, x - x1) + max(0, y0 - y, y - y1)
+        return guess
 
     def route_net(self, name):
         net = self.nets[name]

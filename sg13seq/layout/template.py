@@ -113,13 +113,19 @@ class Frame:
 
     def extent(self, kind, width, align):
         """Diffusion under a gate of this width, against the channel side (inner) or
-        the rail side (outer) of its strip."""
+        the rail side (outer) of its strip. The edge is drawn back from its limit to
+        the nearest row that takes a contact, so that even the narrowest finger has one."""
         if width > self.strip[kind]:
             raise ValueError(f"a {kind.upper()} finger of {width / 1000:.3f} um does not fit "
                              f"the strip ({self.strip[kind] / 1000:.3f} um at most)")
+        reach = self.contact_reach
         if kind == "n":
-            return (self.n_ceiling - width, self.n_ceiling) if align == "inner" else (self.n_floor, self.n_floor + width)
-        return (self.p_floor, self.p_floor + width) if align == "inner" else (self.p_ceiling - width, self.p_ceiling)
+            top = max(y + reach for y in self.rows if y + reach <= self.n_ceiling)
+            bottom = min(y - reach for y in self.rows if y - reach >= self.n_floor)
+            return (top - width, top) if align == "inner" else (bottom, bottom + width)
+        bottom = min(y - reach for y in self.rows if y - reach >= self.p_floor)
+        top = max(y + reach for y in self.rows if y + reach <= self.p_ceiling)
+        return (bottom, bottom + width) if align == "inner" else (top - width, top)
 
     def contact_spots(self, low, high):
         """Rows that take a contact inside the diffusion from low to high."""

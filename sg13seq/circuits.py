@@ -202,6 +202,14 @@ class StageBuilder:
             self._pair((middle, b, GROUND), (y, b, POWER), wn, wp),
         ])
 
+    def nor2(self, name, a, b, y, drive):
+        wn, wp = self.sizer.nmos(drive), self.sizer.pmos(drive, 2)
+        middle = f"{name}_p"
+        return Stage(name, [
+            self._pair((y, a, GROUND), (y, a, middle), wn, wp),
+            self._pair((y, b, GROUND), (middle, b, POWER), wn, wp),
+        ])
+
     def transmission_gate(self, name, a, y, n_gate, p_gate, drive):
         wn, wp = self.sizer.nmos(drive), self.sizer.pmos(drive)
         return Stage(name, [self._pair((y, n_gate, a), (y, p_gate, a), wn, wp)])
@@ -280,7 +288,7 @@ def dfsbp_1(build):
         outputs=["Q", "Q_N"],
         inputs=["CLK", "D", "SET_B"],
         stages=stages,
-        spacing=[2, 0, 0, 2, 2, 0, 1, 1, 0],
+        spacing=[1, 0, 0, 3, 2, 0, 1, 1, 0],
         function={"clocked_on": "CLK", "next_state": "D", "preset": "!SET_B",
                   "Q": "IQ", "Q_N": "IQN"},
     )
@@ -291,24 +299,23 @@ def edfrbp_1(build):
 
     The enable mux chooses D or the flop's own state, taken from Q so that no mux
     diffusion loads a storage node. RESET_B gates the input stage, the master's keeper
-    and the keeper of the slave node t, as the kit's flops with reset do.
-    """
+    and the slave's storage NAND, as in the kit's flops with reset. The slave keeps the
+    kit's one written node s: Q_N is one inverter from s, and Q a buffer of two."""
     stages = [
         build.inverter("einv", "E", "en", drive=1),
         build.mux2("emux", "D", "Q", "E", "en", "x", drive=1),
         build.nand2("dgate", "x", "RESET_B", "db", drive=0.875),
         build.latch("master", "db", "m", "mb", on="clkn", off="clkp", drive=1,
                     keeper_drive=KEEPER, control="RESET_B"),
-        build.inverter("mdrive", "m", "mb", drive=1.75),
+        build.inverter("mdrive", "m", "mb", drive=OUTPUT),
         build.inverter("clkinv", "CLK", "clkn", drive=OUTPUT),
         build.inverter("clkbuf", "clkn", "clkp", drive=OUTPUT),
-        build.latch("slave", "mb", "s", "t", on="clkp", off="clkn", drive=1,
+        build.latch("slave", "mb", "s", "sb", on="clkp", off="clkn", drive=1,
                     keeper_drive=KEEPER),
-        build.inverter("mbuf", "mb", "mbb", drive=1),
-        build.latch("slavet", "mbb", "t", "s", on="clkp", off="clkn", drive=1,
-                    keeper_drive=KEEPER, control="RESET_B"),
-        build.inverter("qdrive", "t", "Q", drive=OUTPUT),
+        build.nand2("sgate", "s", "RESET_B", "sb", drive=0.875),
         build.inverter("qndrive", "s", "Q_N", drive=OUTPUT),
+        build.inverter("qbuf", "s", "sq", drive=1),
+        build.inverter("qdrive", "sq", "Q", drive=OUTPUT),
     ]
     return Cell(
         name="sg13seq_edfrbp_1",
@@ -317,6 +324,7 @@ def edfrbp_1(build):
         stages=stages,
         function={"clocked_on": "CLK", "next_state": "(D&E)|(IQ&!E)", "clear": "!RESET_B",
                   "Q": "IQ", "Q_N": "IQN"},
+        spacing=[2] * 11,
     )
 
 

@@ -138,3 +138,40 @@ def test_unused_pin_of_a_one_stage_cell_fails_naming_it_with_widenings_left(tabl
     with pytest.raises(RoutingError) as caught:
         build.build(table, cell, limit=1, report=lambda note: None)
     assert caught.value.nets == ["B"]
+
+
+# widening
+@pytest.mark.parametrize("reason", ["infeasible", "undecided at its limit"])
+def test_unsettled_routing_widens_once_and_says_why(table, stages, monkeypatch, reason):
+    real = build.route
+    calls = []
+
+    def route(grid, nets, report):
+        calls.append(grid.width)
+        if len(calls) == 1:
+            raise RoutingError(f"nets still clash, and the exact model is {reason}", nets=["inner"],
+                               places=[grid.columns[len(grid.columns) // 2]])
+        return real(grid, nets, report)
+
+    monkeypatch.setattr(build, "route", route)
+    notes = []
+    layout = build.build(table, two_inverters(stages), limit=1, report=notes.append)
+
+    widening = [note for note in notes if "one contacted pitch more" in note]
+    assert len(widening) == 1 and reason in widening[0]
+    assert "between first and second" in widening[0]
+    assert layout.spacing == [1]
+    assert calls[1] - calls[0] in (480, 960)
+    assert layout.widenings == widening
+
+
+def test_widening_stops_at_its_count(table, stages, monkeypatch):
+    def route(grid, nets, report):
+        raise RoutingError("nets still clash, and the exact model is infeasible", nets=["inner"], places=[0])
+
+    monkeypatch.setattr(build, "route", route)
+    notes = []
+    with pytest.raises(RoutingError, match="does not route after 2 widenings; nets left: inner") as caught:
+        build.build(table, two_inverters(stages), limit=2, report=notes.append)
+    assert caught.value.nets == ["inner"]
+    assert sum("one contacted pitch more" in note for note in notes) == 2

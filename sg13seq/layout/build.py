@@ -11,7 +11,7 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 
 from ..circuits import GROUND, POWER
-from . import device, exact, finish
+from . import device, exact, finish, repair
 from . import place as placer
 from .grid import ACTIV, CONT, DCONT, M1, POLY, Diffusion, Fixed, Grid
 from .route import Net, Router, RoutingError
@@ -128,19 +128,27 @@ def terminals(grid, placement, fingers, channel, pins):
 
 
 def route(grid, nets, report):
-    """Negotiated congestion first, and the exact model where that does not settle."""
+    """Negotiated congestion first. Where that leaves clashes, the nets around them
+    are routed again by an exact model in a window with everything else fixed, and
+    where that fails too, all nets are routed as one exact model."""
     router = Router(grid, nets)
     try:
         router.run()
         return {net.signal: list(net.held) for net in router.nets.values()}, f"negotiated, {router.rounds_run} rounds"
     except RoutingError as error:
+        if error.unreachable:
+            raise
         report(f"negotiated congestion stopped: {error}; trying the exact model")
         first = error
-    hint = {net.signal: list(net.held) for net in router.nets.values()}
-    held, reason = exact.solve(grid, nets, hint)
-    if held is None:
+    held = {net.signal: list(net.held) for net in router.nets.values()}
+    found, reason = repair.repair(grid, nets, held, router.disputed(), report)
+    if found is not None:
+        return found, "negotiated, then an exact repair"
+    report(f"the exact repair is {reason}; trying all nets")
+    found, reason = exact.solve(grid, nets, held)
+    if found is None:
         raise RoutingError(f"{first}, and the exact model is {reason}", nets=first.nets, places=first.places)
-    return held, "exact model"
+    return found, "exact model"
 
 
 def build(rules, cell, spacing=None, limit=WIDENINGS, report=print):

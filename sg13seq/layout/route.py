@@ -13,10 +13,11 @@ from dataclasses import dataclass, field
 
 
 class RoutingError(Exception):
-    def __init__(self, message, nets=(), places=()):
+    def __init__(self, message, nets=(), places=(), unreachable=False):
         super().__init__(message)
         self.nets = sorted(nets)
         self.places = list(places)
+        self.unreachable = unreachable
 
 
 @dataclass
@@ -32,9 +33,12 @@ class Net:
 
 
 class Router:
-    SHARE = 300.0
-    SHARE_GROWTH = 1.1
-    HISTORY_STEP = 200.0
+    SHARE = 100.0
+    SHARE_GROWTH = 1.15
+    # The price of sharing stops growing at ten times its start, so that the history
+    # of the places still in dispute keeps steering the search late in a run.
+    SHARE_LIMIT = 10.0
+    HISTORY_STEP = 100.0
     REACH = 6
 
     def __init__(self, grid, nets, rounds=150):
@@ -170,7 +174,8 @@ class Router:
             path = self._search(signal, tree, targets, window)
             if path is None:
                 where = sorted(grid.elements[vertex].place for vertex in targets)[:3]
-                raise RoutingError(f"net {name} can't reach its terminal at {where}", nets=[signal])
+                raise RoutingError(f"net {name} can't reach its terminal at {where}", nets=[signal],
+                                   unreachable=True)
             for arc, vertex in path:
                 net.held.append(arc)
                 self._take(signal, arc, 1)
@@ -205,7 +210,7 @@ class Router:
                 return self.nets
             for _, element in disputed:
                 self.history[element] += self.HISTORY_STEP
-            self.share *= self.SHARE_GROWTH
+            self.share = min(self.share * self.SHARE_GROWTH, self.SHARE_LIMIT)
         disputed = self.disputed()
         nets = {signal for signal, _ in disputed}
         columns = sorted(c for _, element in disputed for c in self.grid.columns_of(element))

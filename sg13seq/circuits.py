@@ -324,7 +324,7 @@ def edfrbp_1(build):
         stages=stages,
         function={"clocked_on": "CLK", "next_state": "(D&E)|(IQ&!E)", "clear": "!RESET_B",
                   "Q": "IQ", "Q_N": "IQN"},
-        spacing=[2] * 11,
+        spacing=[0, 2, 2, 2, 2, 2, 1, 0, 0, 1, 0],
     )
 
 

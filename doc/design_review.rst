@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table carries the nine findings of *Design review of the sg13seq plan*, one row each, and two more cases found on a second reading of *sg13seq architecture*. Each row says in short how the plan failed, how much harm that would have done, what we changed and what covers it. A cover is either a run, named by its command, or a row of the project's pending list (``signoff/pending``) that stands until that run exists and passes. So far only the layout generator and sg13seq_dfsbp_1 are built, and the drawn checks that run on it (drc, lvs, abutment, lef, pex and original) bear on none of these cases, so every cover below is still a pending row.
+This table carries the sixteen findings of *Design review of the sg13seq plan*, the nine of its first round and the seven of its second round (numbers 1 to 16), one row each. Two more cases found on a second reading of *sg13seq architecture* are rows R1 and R2, and the three cases of the first generated cell that led to the new layout engine are rows E1 to E3. Each row says in short how the plan failed, how much harm that would have done, what we changed and what covers it. A cover is a run, named by its command, a test, or a row of the project's pending list (``signoff/pending``) that stands until that run exists and passes. The layout engine, sg13seq_dfsbp_1 and sg13seq_edfrbp_1 are built. The drawn checks of ``signoff`` pass on both cells, and they cover rows E1 and E2 in part. Every other cover of the characterisation, the upset study and the block is still a pending row.
 
 We rate a case high when it would lose a cell or a view or let a check pass on a wrong cell, medium when a run would fail or stall where it should pass, and low when only the bookkeeping would be wrong.
 
@@ -69,15 +69,75 @@ We rate a case high when it would lose a cell or a view or let a check pass on a
      - low
      - Their rows use the project's own ``release:`` keys, which ``signoff`` does not judge. The first release waits for them, which is a decision and not an easing.
      - ``release:next:drive_4``, ``release:next:retention``
-   * - 10
+   * - R1
      - Data input left open during strikes
      - The upset bench left D and E open. With CLK low and 1 stored, a strike on an internal clock phase opens the slave gate for a moment, and the slave copies the master, which follows D. With D = 1 Q stays 1 and the node is reported as above 64 fC. The strike masking probe shows this on sg13g2_dfrbp_1 at the typical corner with a strike on ``clkneg``. No charge up to 64 fC upset it with D held at 1, and 29 fC did with D held at 0.
      - high
      - During every strike the selected data input is held at the complement of the stored value, for our cells and the kit's. Enable flops are struck at both levels of E, and the lower critical charge is kept.
      - the strike masking probe (``doc/review/strike_masking.sh /tmp/probe``) for the case, and ``release:study:upset``, whose reason states the rule, for the fix
-   * - 11
+   * - R2
      - Glitch at a hold-still constraint
      - Constraints where Q must not change were placed at the point of failure with no margin. With E falling just before CLK, Q = 0 and D = 1, the master starts near its metastable point close to the failing offset, and Q can glitch before it settles to the right value. A test of the final state alone misses the glitch.
      - high
      - Where Q should stay still, the search also fails any offset at which Q or Q_N leaves its rail by more than 10 % of VDD. This is decided for the characteriser, which is not built yet.
      - ``release:view:liberty``, whose reason states the rule
+   * - 10
+     - CI budget
+     - The revised budget summed to 121 CPU-minutes against its own 120, counted 200 constraint searches per cell and corner where the pin lists give 108 to 392, priced an upsetting node at 0.8 s where bisection and sweep take about 1.8 s, and left out about 24 minutes of fault builds that characterised. The recount of 135 to 160 CPU-minutes does not fit 60 minutes on 2 cores (*Design review of the sg13seq plan*, finding 10).
+     - medium
+     - The table is recounted to about 112 CPU-minutes, fault builds never characterise, and the kit flops' study reruns only when the kit or the bench changes. The fit on 2 cores is measured, not assumed. The layout part is measured now: generating both cells took 31.5 s of one core under ``taskset -c 0,1`` on commit eda2db1 (``taskset -c 0,1 .venv/bin/python -m sg13seq all``).
+     - ``release:ci:minutes``
+   * - 11
+     - Planted faults that crash their build
+     - With D and E swapped in sg13seq_edfrbp_1, a ``make cell`` that characterised never stored 0 in the setup search of falling D, hit its 12-transient cap and crashed, and ``signoff`` counts a crash as no catch. D and SCD swapped in sg13seq_sdfsbp_1 failed the same way (*Design review of the sg13seq plan*, finding 11).
+     - high
+     - ``make cell CELL=NAME`` builds the GDS, CDL and LEF only, and the logic check judges the faulty netlist against the committed Liberty and Verilog. The Makefile's ``cell`` target runs ``python -m sg13seq cell`` and copies the CDL and LEF, nothing more.
+     - ``release:fault:d_e_swap``, ``release:fault:d_scd_swap``
+   * - 12
+     - Folding and strip heights
+     - A drive-1 NAND2 has 0.84 µm of N, which folds to the gate order A, B, B, A while its P devices stay A, B, so no order serves both strips. Folding P to match gives 0.21 µm fingers, narrower than a contact needs. The strips were sized from the first cell's widest devices, 0.735 and 0.995 µm, below sg13g2_dfrbp_1's own single fingers of 0.74 and 1.12 µm (*Design review of the sg13seq plan*, finding 12).
+     - high
+     - Both devices of a pair fold into the same finger count, no finger is narrower than Cnt.a plus twice Cnt.c (0.30 µm), the strip heights are template values measured from the kit, and the CDL gives ``w`` as the total width with ``ng`` fingers.
+     - ``tests/test_place.py`` (the folded NAND2: two fingers each, four columns in one order shared by both strips, 0.84 and 0.60 µm with ``ng=2``), ``tests/test_measure_kit.py`` (the strip heights)
+   * - 13
+     - Undecided routing model
+     - The exact model runs only on the cells that negotiated congestion could not route, the hardest ones, where an undecided result at the limit is likely. With widening allowed only on a proven infeasibility, such a cell could never be built (*Design review of the sg13seq plan*, finding 13).
+     - medium
+     - An infeasible or undecided model widens the cell by one contacted pitch at the stage boundary nearest the clashes, up to six times, and the build prints each widening with its reason. ortools is pinned at 9.15.6755.
+     - ``tests/test_build.py`` (a model that is infeasible or undecided widens once and says why, and the widening stops at its count naming the nets left), ``tests/test_exact.py`` (a limit too small is undecided)
+   * - 14
+     - The routed block after characterisation
+     - The requirements put the central cells and the routed block first in CI, while the plan placed the block after characterisation (*Design review of the sg13seq plan*, finding 14).
+     - low
+     - None to the order, with the reason stated. OpenROAD-flow-scripts needs Liberty for every cell. Until the block exists, the pin-access probe stands in.
+     - ``sg13seq:routed``, and the pin-access probe (``block/pin_access/run.sh SCRATCH CELL``) for each drawn cell, whose results are in the README
+   * - 15
+     - A pin one track pitch wide
+     - The platform's Metal2 tracks are 0.42 µm apart and the site is 0.48 µm, so a cell meets the tracks at seven offsets, and a 0.42 µm pin has an on-track Via1 inside it at only about half of them (*Design review of the sg13seq plan*, finding 15).
+     - medium
+     - None to the pins' size rule, with the reason stated: OpenROAD also takes access points off the track grid. Our pins are pads at least as large as a Via1 landing, two rows tall, and every pin's net is its LEF port. The pin-access probe places each cell at many offsets. On commit eda2db1 it found no pin without an access point and no violation for sg13seq_dfsbp_1 and sg13seq_edfrbp_1.
+     - the pin-access probe (``block/pin_access/run.sh SCRATCH CELL``)
+   * - 16
+     - Strike polarity and the collecting junction
+     - In sg13g2_dfrbp_1 the net between MP10 and MP11 has only p+ diffusion, floats near VDD with net2 and clkpos at 1, and the plan struck it with a current to VSS, which it cannot collect. The bisection and the sweep could then disagree on a clean build (*Design review of the sg13seq plan*, finding 16).
+     - high
+     - The strike's direction follows the diffusion kinds of the net: n+ only to VSS, p+ only from VDD, both towards the other rail from its level, none both ways. The bisection reads them from the layout and the sweep from the extracted netlist. This is decided for the study, which is not built yet.
+     - ``release:study:upset``, ``sg13seq:spec``
+   * - E1
+     - The first cell did not route in a block
+     - A 24-flop shift register of the first sg13seq_dfsbp_1, placed by OpenROAD at 70 % utilisation, stopped in detailed routing with no access point for SET_B on every instance, because SET_B's own Metal2 strap covered every Via1 landing of the pin. With SET_B left open, Metal2 violations stayed at the D pins after 20 iterations, and detailed routing took about 40 times as long as for sg13g2_dfrbp_1.
+     - high
+     - No cell draws Metal2. Every signal is routed on GatPoly and Metal1, supplies reach their taps through necks of Activ, and pins are Metal1 pads as large as a Via1 landing at least.
+     - the pin-access probe on commit eda2db1 (``block/pin_access/run.sh SCRATCH sg13seq_dfsbp_1``): no pin without an access point, no violation, 4 iterations and 7.5 s of detailed routing against sg13g2_dfrbp_1's 2 and 3.0 s; ``signoff run`` (lef, and no Metal2 in any LEF)
+   * - E2
+     - A mux flop did not route
+     - sg13seq_dfsbp_1 with an enable mux in front did not route with 2 or 4 units of room at every stage boundary. The mux routing probe shows what ran out: horizontal tracks across the middle stages, where rail straps and contact bars closed every Metal1 row but the three of the channel, while the nets to cross rose from 5 to 6. More width added no track.
+     - high
+     - Supply necks in place of rail straps, contact rows chosen by the router, latch stages paired by clock phase, and an exact repair of the clashes that negotiated congestion leaves. The enable flop keeps the kit's single-node slave, which has fewer nets across it.
+     - the mux routing probe (``doc/review/mux_routing.sh SCRATCH``) for the case; ``signoff run`` (drc, lvs, abutment, lef, pex, original) on sg13seq_edfrbp_1 for the fix
+   * - E3
+     - No device wider than its strip
+     - Every device was one finger, and the strips held at most 0.735 µm of N and 0.995 µm of P, so a drive-1 NAND2 under kn = 2 kp or a drive-2 output inverter could not be drawn.
+     - high
+     - Folding as in row 12, with strips as tall as the kit's widest fingers.
+     - ``tests/test_place.py``, ``tests/test_device.py``

@@ -202,14 +202,6 @@ class StageBuilder:
             self._pair((middle, b, GROUND), (y, b, POWER), wn, wp),
         ])
 
-    def nor2(self, name, a, b, y, drive):
-        wn, wp = self.sizer.nmos(drive), self.sizer.pmos(drive, 2)
-        middle = f"{name}_p"
-        return Stage(name, [
-            self._pair((y, a, GROUND), (y, a, middle), wn, wp),
-            self._pair((y, b, GROUND), (middle, b, POWER), wn, wp),
-        ])
-
     def transmission_gate(self, name, a, y, n_gate, p_gate, drive):
         wn, wp = self.sizer.nmos(drive), self.sizer.pmos(drive)
         return Stage(name, [self._pair((y, n_gate, a), (y, p_gate, a), wn, wp)])

@@ -3,7 +3,7 @@ bridges between two pieces of one net that are closer than their layer's spacing
 Metal1 added to an island under its minimum area. Every shape added is a grid element
 that no other net's element clashes with, so the spacing model still holds."""
 
-from collections import defaultdict, deque
+from collections import defaultdict
 
 import klayout.db as db
 
@@ -172,38 +172,6 @@ def _components(pieces):
             groups.remove(group)
         groups.append(merged)
     return groups
-
-
-def _bridge(grid, occupancy, signal, layer, first, second):
-    """Shortest run of this layer's wires and nodes from one element to the other."""
-    starts = set(anchors(grid, first, layer))
-    goals = set(anchors(grid, second, layer))
-    if starts & goals:
-        shared = sorted(starts & goals)[0]
-        return [shared] if occupancy.free(shared, signal) or shared in occupancy.held[signal] else None
-    back = {start: None for start in starts}
-    queue = deque(sorted(starts))
-    while queue:
-        node = queue.popleft()
-        if node in goals:
-            path = []
-            while back[node] is not None:
-                wire, previous = back[node]
-                path += [wire, node]
-                node = previous
-            return path
-        for wire, other in grid.adjacent[node]:
-            item = grid.elements[wire]
-            if item.kind != "wire" or item.place[0] != layer or other in back:
-                continue
-            if len(back) > 400:
-                return None
-            mine = occupancy.held[signal]
-            if not ((wire in mine or occupancy.free(wire, signal)) and (other in mine or occupancy.free(other, signal))):
-                continue
-            back[other] = (wire, node)
-            queue.append(other)
-    return None
 
 
 def grow_islands(grid, occupancy, minimum):

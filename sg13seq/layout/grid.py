@@ -230,7 +230,6 @@ class Grid:
     def _reserve_single_contacts(self):
         """A diffusion with room for one contact must take it, so its neighbourhood is
         closed to other nets from the start, as if the contact were drawn already."""
-        self.reserved = {}
         for number, diffusion in enumerate(self.diffusions):
             cuts = [arc for arc, _ in self.adjacent[self.port["diffusion", number]]
                     if self.allowed[arc] != frozenset()]
@@ -238,9 +237,7 @@ class Grid:
                 continue
             cut = cuts[0]
             net = diffusion.net
-            self.reserved[cut] = net
             node = self.elements[cut].ends[1]
-            self.reserved[node] = net
             self.allowed[node] = _narrow(self.allowed[node], net)
             for element in (cut, node):
                 for other in self.clashes[element]:

@@ -38,12 +38,6 @@ class Placement:
     runs: dict
     columns: list
     boundaries: list = field(default_factory=list)
-    free: list = field(default_factory=list)
-
-    def contacts(self, kind):
-        for run in self.runs[kind]:
-            for x, net in run.contacts.items():
-                yield x, net, run
 
 
 def candidates(stage):
@@ -319,4 +313,4 @@ def arrange(frame, cell, chosen, spacing, internal, align):
                 free.append(x)
             x += step
     columns = sorted(taken | set(free))
-    return Placement(order.width, gates, runs, columns, boundaries, free)
+    return Placement(order.width, gates, runs, columns, boundaries)

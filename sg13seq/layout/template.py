@@ -98,7 +98,6 @@ class Frame:
                 raise ValueError(f"the {kind.upper()} strip of {self.strip[kind]} nm does not fit "
                                  f"between {low} and {high} nm")
 
-        self.contact_pitch = rule["Cnt.a"] + rule["Cnt.b"]
         self.contact_reach = rule["Cnt.a"] // 2 + rule["Cnt.c"]
 
         # Rows are half a Metal1 pitch apart, so that a contact or a wire may sit on

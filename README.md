@@ -2,19 +2,20 @@
 
 sg13seq is a library of flip-flops for IHP SG13G2 that sits beside the kit's sg13g2_stdcell in a block. It adds the enable, set and scan flops that the kit lacks, for a group that runs single-event upset studies, and it reports each cell's critical charge on its extracted netlist.
 
-Every cell is generated from a transistor-level description by the Python package `sg13seq`. The description gives the CDL schematic directly. The same description is placed and routed into the layout: the gates of each stage are ordered along a shared Euler path of its pull-down and pull-up graphs, the stages sit in one N strip and one P strip on the kit's 3.78 µm row template, and a grid router joins them on GatPoly, Metal1 and short Metal2 straps. The LEF is written from the generated shapes. LVS therefore compares two independent products of one source.
+Every cell is generated from a transistor-level description by the Python package `sg13seq`. The description gives the CDL schematic directly. The same description is placed and routed into the layout: the gates of each stage are ordered along a shared Euler path of its pull-down and pull-up graphs, the stages sit in one N strip and one P strip on the kit's 3.78 µm row template, and the cell is routed on GatPoly and Metal1 alone. No cell draws Metal2, so a block's router has the whole of Metal2 above it. The LEF is written from the generated shapes, and LVS compares two independent products of one source.
 
 ## Cells
 
 | cell | function | nearest shipped flop | state |
 |---|---|---|---|
-| sg13seq_dfsbp_1 | D flop with active-low set, outputs Q and Q_N | sg13g2_dfrbp_1 | drawn, through drc, lvs, abutment, lef and pex |
+| sg13seq_dfsbp_1 | D flop with active-low set | sg13g2_dfrbp_1 | drawn, through drc, lvs, abutment, lef, pex and original |
+| sg13seq_edfrbp_1 | D flop with enable E and active-low reset | sg13g2_dfrbp_1 | drawn, through drc, lvs, abutment, lef, pex and original |
 
-The other eight cells of the first release are rows of `signoff/pending` until they are drawn.
+The other seven cells of the first release are rows of `signoff/pending` until they are drawn.
+
+Both flops are master-slave pairs of transmission-gate latches on a positive clock edge. Two local inverters make the clock phases `clkn` and `clkp`, and each latch closes through a clocked keeper that is off while its transmission gate is on. The outputs have their own inverters, so a load on Q or Q_N never touches a storage node.
 
 ### sg13seq_dfsbp_1
-
-The flop is a master-slave pair of transmission-gate latches on a positive clock edge. Two local inverters make the clock phases, and each latch closes through a clocked inverter that is off while its transmission gate is on. SET_B is in the input stage and in both latches, so it wins in either clock phase. The outputs have their own inverters, so a load on Q or Q_N never touches a storage node.
 
 | pin | direction | function |
 |---|---|---|
@@ -24,18 +25,64 @@ The flop is a master-slave pair of transmission-gate latches on a positive clock
 | Q | output | stored value |
 | Q_N | output | its complement |
 
-Devices are sized by the first-order rule of the reference chapter "CMOS 2-Input NAND Gate and Inverter Equivalent" (kn = 2 kp per device, a stack of m devices m times wider). The mobility ratio comes from one ngspice run of the kit's models, `tech/mobility.sp`, whose result is kept in `tech/devices.toml`.
+SET_B acts on the master's forward NAND (`mgate`) and on the keeper of the slave node `s`. In either clock phase it forces the node that the next stage reads, and no node is driven both ways, so D needs no gate of its own. The slave has two nodes, `s` and `t`, each written by its own transmission gate from a driven master node (`mb`, and `mbb` from the buffer `mbuf`) and held by a keeper from the other. Q is one inverter from `t` and Q_N one inverter from `s`, so both outputs switch one gate after the slave.
 
-| figure | sg13seq_dfsbp_1 | sg13g2_dfrbp_1 |
+### sg13seq_edfrbp_1
+
+| pin | direction | function |
 |---|---|---|
-| width | 37 sites, 17.76 µm | 29 sites, 13.92 µm |
-| area | 67.1 µm² | 52.6 µm² |
+| CLK | input | clock, rising edge |
+| D | input | data, taken while E is high |
+| E | input | enable, active high |
+| RESET_B | input | asynchronous reset, active low |
+| Q | output | stored value |
+| Q_N | output | its complement |
 
-Our figures come from `make` (the generator prints the width) and from the area that `signoff run signoff/sg13seq.toml` reports, both run on commit 0aaf96c. The kit's are its LEF size. Our cell is 28 % larger.
+The enable mux is two transmission gates with E and its complement `en`. It passes D while E is high and Q while E is low, and its output `x` drives the input NAND, so no mux diffusion loads a storage node. RESET_B gates the input NAND, the master's clocked keeper and the slave's storage NAND `sgate`, as in the kit's sg13g2_dfrbp_1. The slave keeps the kit's single written node `s`. Q_N is one inverter from `s`, and Q a buffer of two inverters from it.
 
-## Open points
+We chose the single-node slave for the enable flop because the mux's feedback, RESET_B and both clock phases already cross the slave. In trials that we did not keep, the enable flop with the two-node slave of sg13seq_dfsbp_1 still had clashes after 300 rounds of negotiated congestion with two contacted pitches of room at every stage boundary (58 sites).
 
-The router needs room between some stages. `python -m sg13seq fit sg13seq_dfsbp_1` finds the least room that routes by trial, and its result is the cell's `spacing` in the circuit description. The router also carries long horizontal runs on Metal2, where we meant to use short straps. In the LEF that `make` wrote on commit 0aaf96c, the Metal2 obstruction covers 12.7 µm² of the cell's 67.1 µm², and its longest piece is 9.8 µm. Both weigh on the block's routing, and both are ours to improve.
+Devices are sized by the first-order rule of the reference chapter "CMOS 2-Input NAND Gate and Inverter Equivalent" (kn = 2 kp per device, a stack of m devices m times wider), with the mobility ratio from one ngspice run of the kit's models, `tech/mobility.sp`, kept in `tech/devices.toml`. Keepers take the smallest devices. A device wider than its strip is folded into fingers of equal width, both devices of a pair into the same count, and the CDL gives it as one instance whose `w` is the total width and whose `ng` is the finger count.
+
+## Layout
+
+The strips are as tall as the widest single fingers of sg13g2_dfrbp_1 (0.74 µm of N and 1.12 µm of P), which `tech/measure_kit.py` measures into the rule table together with the rest of the row template. Every build compares the template with the kit first and stops on a difference.
+
+A latch is one stage for the gate-order search. Its transmission gate's N device shares a column with its keeper's clocked P device of the same phase, and the other way round, so every gate column carries one net on both its gates and is one straight poly line through the channel. N devices sit against the channel and P devices against the VDD rail. A supply diffusion reaches its rail's tap through a neck of Activ, as the kit's clock inverters do, so it needs neither a contact nor a Metal1 strap, and the outer tracks stay open for long nets.
+
+The router works on a grid with a column at every gate and every contacted diffusion and a row every half Metal1 pitch. Every wire, poly contact, diffusion contact and pin pad on it is an element that knows which nets may use it against the fixed shapes and which elements it clashes with when another net holds them, so a routed cell keeps the kit's spacing by construction. Nets are routed by negotiated congestion. Where clashes remain, the nets around them are routed again as one exact CP-SAT model (the ortools package, one worker, a fixed seed and a deterministic-time limit) in a window with all else fixed, and then all nets as one model. A cell that still does not route is widened by one contacted pitch at the stage boundary nearest the clashes, up to six times, and each widening is printed with its reason. Each cell's description holds the room at its stage boundaries that a search by widening and then narrowing one boundary at a time found, so that an ordinary build routes at the first try.
+
+Pins are Metal1 pads at least as large as the block's Via1 landing (0.29 µm wide and two rows tall), with the whole Metal1 of the net as the LEF port.
+
+## Figures
+
+| figure | sg13seq_dfsbp_1 | sg13seq_edfrbp_1 | sg13g2_dfrbp_1 | sg13g2_sdfrbp_1 |
+|---|---|---|---|---|
+| width | 36 sites, 17.28 µm | 44 sites, 21.12 µm | 29 sites, 13.92 µm | 38 sites, 18.24 µm |
+| area | 65.3 µm² | 79.8 µm² | 52.6 µm² | 68.9 µm² |
+| area goal, 1.10 times the anchor | 57.9 µm², not met | 75.8 µm², not met | | |
+| room between stages | 10 contacted pitches | 14 contacted pitches | | |
+| generation time under `taskset -c 0,1` | 17.6 s | 12.1 s | | |
+
+The anchor of sg13seq_dfsbp_1 is sg13g2_dfrbp_1, and that of sg13seq_edfrbp_1 is sg13g2_sdfrbp_1. Our widths and areas are those that `signoff run signoff/sg13seq.toml` reported on commit eda2db1, and the kit's are its LEF sizes. The generation times are those that `taskset -c 0,1 .venv/bin/python -m sg13seq all` printed on the same commit, one core per cell. Both goals are rows of `signoff/pending` with the width.
+
+## Pin access
+
+The pin-access probe, `block/pin_access/run.sh`, places a 24-flop shift register of one cell with a kit sg13g2_buf_1 before each D at 70 % utilisation and routes it with OpenROAD to the end of detailed routing. Its README tells how. We ran
+
+    block/pin_access/run.sh SCRATCH sg13seq_dfsbp_1
+    block/pin_access/run.sh SCRATCH sg13seq_edfrbp_1
+    block/pin_access/run.sh SCRATCH sg13g2_dfrbp_1
+
+on commit eda2db1, with our LEF files as committed there. Times are in seconds on one thread.
+
+| cell | pins without access point | violations after detailed routing | iterations | detailed routing, wall |
+|---|---|---|---|---|
+| sg13seq_dfsbp_1 | 0 | 0 | 4 | 7.5 |
+| sg13seq_edfrbp_1 | 0 | 0 | 2 | 4.1 |
+| sg13g2_dfrbp_1 | 0 | 0 | 2 | 3.0 |
+
+The probe is a measurement for this README until the scan chain block exists, and `make test` does not run it.
 
 ## Setting up
 
@@ -44,7 +91,7 @@ Two commands do all of it, from the repository's root on a machine with the kit 
     make         # builds the library: a Python environment in .venv, the GDS in build/gds, CDL and LEF
     make test    # runs the tests, rebuilds everything, runs the sign-off and prints signoff/pending
 
-`make` also copies the freshly built CDL, LEF and `tech/devices.toml` into the committed folders. `make cell CELL=sg13seq_dfsbp_1` rebuilds one cell. `.ci/run` is what CI runs.
+`make` also copies the freshly built CDL, LEF and `tech/devices.toml` into the committed folders. `make cell CELL=sg13seq_dfsbp_1` rebuilds one cell's GDS, CDL and LEF. `.ci/run` is what CI runs.
 
 ## Sign-off
 
@@ -56,9 +103,10 @@ The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off
 
 | folder | contents |
 |---|---|
-| sg13seq/ | the package: rule table loader, circuit descriptions, Euler search, layout (template, strips, placement, routing), CDL, LEF and GDS writers |
+| sg13seq/ | the package: rule table and template check, circuit descriptions, Euler search, layout (template, strips, placement, routing grid, negotiated and exact routing, finishing), CDL, LEF and GDS writers |
 | tech/ | rules.toml with the kit's rule names, measure_kit.py for the row template, mobility.sp and devices.toml for sizing |
 | cdl/, lef/ | committed views, generated |
+| block/pin_access/ | the pin-access probe |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | pytest tests, with inputs in tests/cases/ |
 | doc/ | design_review.rst, the project's table of review findings, and doc/review/ with the probes it cites |

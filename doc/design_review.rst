@@ -85,7 +85,7 @@ We rate a case high when it would lose a cell or a view or let a check pass on a
      - CI budget
      - The revised budget summed to 121 CPU-minutes against its own 120, counted 200 constraint searches per cell and corner where the pin lists give 108 to 392, priced an upsetting node at 0.8 s where bisection and sweep take about 1.8 s, and left out about 24 minutes of fault builds that characterised. The recount of 135 to 160 CPU-minutes does not fit 60 minutes on 2 cores (*Design review of the sg13seq plan*, finding 10).
      - medium
-     - The table is recounted to about 112 CPU-minutes, fault builds never characterise, and the kit flops' study reruns only when the kit or the bench changes. The fit on 2 cores is measured, not assumed. The layout part is measured now: generating both cells took 31.5 s of one core under ``taskset -c 0,1`` on commit eda2db1 (``taskset -c 0,1 .venv/bin/python -m sg13seq all``).
+     - The table is recounted to about 112 CPU-minutes, fault builds never characterise, and the kit flops' study reruns only when the kit or the bench changes. The fit on 2 cores is measured, not assumed. The layout part is measured now: generating both cells took 35.6 s under ``taskset -c 0,1`` on commit cf570d3 (``taskset -c 0,1 .venv/bin/python -m sg13seq all``), one core at a time.
      - ``release:ci:minutes``
    * - 11
      - Planted faults that crash their build
@@ -115,7 +115,7 @@ We rate a case high when it would lose a cell or a view or let a check pass on a
      - A pin one track pitch wide
      - The platform's Metal2 tracks are 0.42 µm apart and the site is 0.48 µm, so a cell meets the tracks at seven offsets, and a 0.42 µm pin has an on-track Via1 inside it at only about half of them (*Design review of the sg13seq plan*, finding 15).
      - medium
-     - None to the pins' size rule, with the reason stated: OpenROAD also takes access points off the track grid. Our pins are pads at least as large as a Via1 landing, two rows tall, and every pin's net is its LEF port. The pin-access probe places each cell at many offsets. On commit eda2db1 it found no pin without an access point and no violation for sg13seq_dfsbp_1 and sg13seq_edfrbp_1.
+     - None to the pins' size rule, with the reason stated: OpenROAD also takes access points off the track grid. Our pins are pads at least as large as a Via1 landing, two rows tall, and every pin's net is its LEF port. The pin-access probe places each cell at many offsets. On commit cf570d3 it found no pin without an access point and no violation for sg13seq_dfsbp_1 and sg13seq_edfrbp_1.
      - the pin-access probe (``block/pin_access/run.sh SCRATCH CELL``)
    * - 16
      - Strike polarity and the collecting junction
@@ -128,7 +128,7 @@ We rate a case high when it would lose a cell or a view or let a check pass on a
      - A 24-flop shift register of the first sg13seq_dfsbp_1, placed by OpenROAD at 70 % utilisation, stopped in detailed routing with no access point for SET_B on every instance, because SET_B's own Metal2 strap covered every Via1 landing of the pin. With SET_B left open, Metal2 violations stayed at the D pins after 20 iterations, and detailed routing took about 40 times as long as for sg13g2_dfrbp_1.
      - high
      - No cell draws Metal2. Every signal is routed on GatPoly and Metal1, supplies reach their taps through necks of Activ, and pins are Metal1 pads as large as a Via1 landing at least.
-     - the pin-access probe on commit eda2db1 (``block/pin_access/run.sh SCRATCH sg13seq_dfsbp_1``): no pin without an access point, no violation, 4 iterations and 7.5 s of detailed routing against sg13g2_dfrbp_1's 2 and 3.0 s; ``signoff run`` (lef, and no Metal2 in any LEF)
+     - the pin-access probe on commit cf570d3 (``block/pin_access/run.sh SCRATCH sg13seq_dfsbp_1 sg13g2_dfrbp_1``): no pin without an access point, no violation, 4 iterations and 6.6 s of detailed routing against sg13g2_dfrbp_1's 2 and 2.3 s; ``signoff run`` (lef, and no Metal2 in any LEF)
    * - E2
      - A mux flop did not route
      - sg13seq_dfsbp_1 with an enable mux in front did not route with 2 or 4 units of room at every stage boundary. The mux routing probe shows what ran out: horizontal tracks across the middle stages, where rail straps and contact bars closed every Metal1 row but the three of the channel, while the nets to cross rose from 5 to 6. More width added no track.

@@ -12,20 +12,7 @@ from sg13seq.layout.grid import POLY, Grid
 from sg13seq.layout.route import RoutingError
 from sg13seq.layout.template import Frame
 
-LAYERS = {
-    "Activ": "Activ.drawing",
-    "GatPoly": "GatPoly.drawing",
-    "Cont": "Cont.drawing",
-    "Metal1": "Metal1.drawing",
-    "pSD": "pSD.drawing",
-    "NWell": "NWell.drawing",
-    "prBoundary": "prBoundary.boundary",
-}
-
-
-@pytest.fixture(scope="module")
-def table():
-    return rules.load()
+DRAWN = {"Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell", "prBoundary"}
 
 
 @pytest.fixture
@@ -79,13 +66,13 @@ def test_inverter_builds(table, stages, tmp_path):
     assert set(layout.pins) == {"A", "Y"}
     for net, pad in layout.pins.items():
         assert (pad, net) in layout.shapes["Metal1"]
-    assert set(layout.shapes) <= set(LAYERS)
-    assert all(layout.shapes[name] for name in LAYERS)
+    assert set(layout.shapes) <= DRAWN
+    assert all(layout.shapes[name] for name in DRAWN)
 
     path = tmp_path / "inv.gds"
     gds.write(table, layout, path)
     [drawn] = gdstk.read_gds(str(path)).cells
-    numbers = {table.layer(entry)[0] for entry in LAYERS.values()}
+    numbers = {table.layer(gds.LAYER_NAMES[name])[0] for name in DRAWN}
     assert {polygon.layer for polygon in drawn.polygons} <= numbers
     pin_layer = table.layer("Metal1.pin")
     assert sum((polygon.layer, polygon.datatype) == tuple(pin_layer) for polygon in drawn.polygons) == 4

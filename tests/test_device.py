@@ -16,16 +16,6 @@ FIRST_GATE = 1000
 PITCH = 510
 
 
-@pytest.fixture(scope="module")
-def table():
-    return rules.load()
-
-
-@pytest.fixture(scope="module")
-def frame(table):
-    return Frame(table)
-
-
 def nm(length):
     return round(length * 1000)
 

@@ -13,11 +13,6 @@ from sg13seq.layout.route import Net, Router
 from sg13seq.layout.template import Frame
 
 
-@pytest.fixture(scope="module")
-def table():
-    return rules.load()
-
-
 def routing_problem(table, chain):
     """Grid and nets of a cell of inverters in a chain from A to Y."""
     stages = StageBuilder(Sizer(table["grid"]), Folder.from_rules(table))

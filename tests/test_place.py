@@ -14,16 +14,6 @@ from sg13seq.layout.template import Frame
 RATIO = 2.7
 
 
-@pytest.fixture(scope="module")
-def table():
-    return rules.load()
-
-
-@pytest.fixture(scope="module")
-def frame(table):
-    return Frame(table)
-
-
 @pytest.fixture
 def build(table):
     return StageBuilder(Sizer(table["grid"], ratio=RATIO), Folder.from_rules(table))

@@ -9,6 +9,7 @@ a fixed seed and a deterministic-time limit give one routing on every machine.
 
 from ortools.sat.python import cp_model
 
+from .grid import Joins
 from .route import Router
 
 # Deterministic seconds; about a minute of CPU for sg13seq_dfsbp_1, half of it presolve.
@@ -238,22 +239,16 @@ def _covered(grid, a, b, along):
 def _contract(terminals):
     """Each terminal vertex mapped to its terminal; terminals that share a vertex are
     one."""
-    parent = list(range(len(terminals)))
-
-    def root(item):
-        while parent[item] != item:
-            parent[item] = parent[parent[item]]
-            item = parent[item]
-        return item
-
+    joins = Joins()
     first = {}
     for number, terminal in enumerate(terminals):
+        joins.root(number)
         for vertex in terminal:
             if vertex in first:
-                parent[root(number)] = root(first[vertex])
+                joins.join(number, first[vertex])
             else:
                 first[vertex] = number
-    return {vertex: ("terminal", root(number)) for vertex, number in first.items()}
+    return {vertex: ("terminal", joins.root(number)) for vertex, number in first.items()}
 
 
 def _window(grid, net):

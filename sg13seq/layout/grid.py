@@ -311,16 +311,26 @@ def _close_pairs(first, second, space):
     return sorted(found)
 
 
-def _group(fixed):
-    """Numbers the pieces of one net that touch on one layer as one polygon."""
-    parent = list(range(len(fixed)))
+class Joins:
+    """Items joined pairwise into sets, each set named by one of its items."""
 
-    def root(item):
-        while parent[item] != item:
-            parent[item] = parent[parent[item]]
-            item = parent[item]
+    def __init__(self):
+        self.parent = {}
+
+    def root(self, item):
+        self.parent.setdefault(item, item)
+        while self.parent[item] != item:
+            self.parent[item] = self.parent[self.parent[item]]
+            item = self.parent[item]
         return item
 
+    def join(self, first, second):
+        self.parent[self.root(first)] = self.root(second)
+
+
+def _group(fixed):
+    """Numbers the pieces of one net that touch on one layer as one polygon."""
+    joins = Joins()
     by_layer = defaultdict(list)
     for number, shape in enumerate(fixed):
         if shape.net is not None:
@@ -329,9 +339,9 @@ def _group(fixed):
         for position, a in enumerate(members):
             for b in members[position + 1:]:
                 if fixed[a].rect.touches(fixed[b].rect):
-                    parent[root(a)] = root(b)
+                    joins.join(a, b)
     for number, shape in enumerate(fixed):
-        shape.group = root(number)
+        shape.group = joins.root(number)
 
 
 def _narrow(nets, net):

@@ -9,6 +9,7 @@ window widens step by step until the model settles or reaches the whole cell.
 from collections import defaultdict
 
 from . import exact
+from .grid import Joins
 from .route import Net
 
 MARGINS = (3, 6, 12)
@@ -97,28 +98,20 @@ def _repair_group(grid, nets, held, disputed, report):
 def _pieces(grid, net, outside, low, high):
     """The connected pieces of a net after cutting it back to the given elements, each
     as the vertices it offers inside or beside the window."""
-    parent = {}
-
-    def root(vertex):
-        parent.setdefault(vertex, vertex)
-        while parent[vertex] != vertex:
-            parent[vertex] = parent[parent[vertex]]
-            vertex = parent[vertex]
-        return vertex
-
+    joins = Joins()
     for terminal in net.terminals:
         first = min(terminal)
         for vertex in terminal:
-            parent[root(vertex)] = root(first)
+            joins.join(vertex, first)
     for element in outside:
         ends = grid.elements[element].ends
         if len(ends) == 2:
-            parent[root(ends[0])] = root(ends[1])
+            joins.join(ends[0], ends[1])
         else:
-            root(element)
+            joins.root(element)
     groups = defaultdict(set)
-    for vertex in list(parent):
-        groups[root(vertex)].add(vertex)
+    for vertex in list(joins.parent):
+        groups[joins.root(vertex)].add(vertex)
 
     pieces = []
     for vertices in groups.values():

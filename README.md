@@ -48,7 +48,7 @@ Devices are sized by the first-order rule of the reference chapter "CMOS 2-Input
 
 The strips are as tall as the widest single fingers of sg13g2_dfrbp_1 (0.74 µm of N and 1.12 µm of P), which `tech/measure_kit.py` measures into the rule table together with the rest of the row template. Every build compares the template with the kit first and stops on a difference.
 
-A latch is one stage for the gate-order search. Its transmission gate's N device shares a column with its keeper's clocked P device of the same phase, and the other way round, so every gate column carries one net on both its gates and is one straight poly line through the channel. N devices sit against the channel and P devices against the VDD rail. A supply diffusion reaches its rail's tap through a neck of Activ, as the kit's clock inverters do, so it needs neither a contact nor a Metal1 strap, and the outer tracks stay open for long nets.
+A latch is one stage for the gate-order search. Its transmission gate's N device shares a column with its keeper's clocked P device of the same phase, and the other way round, so every gate column carries one net on both its gates and is one straight poly line through the channel. N devices sit against the channel and P devices against the VDD rail, which in trials that we did not keep gave the narrowest sg13seq_dfsbp_1 of the choices of edge, so long nets run in the gap above the VSS rail and in the channel rather than along the top of the P band as in the kit's flops. The engine can put each finger against either edge of its strip, but both cells use one edge per strip so far. A supply diffusion reaches its rail's tap through a neck of Activ, as the kit's clock inverters do, so it needs neither a contact nor a Metal1 strap, and the outer tracks stay open for long nets.
 
 The router works on a grid with a column at every gate and every contacted diffusion and a row every half Metal1 pitch. Every wire, poly contact, diffusion contact and pin pad on it is an element that knows which nets may use it against the fixed shapes and which elements it clashes with when another net holds them, so a routed cell keeps the kit's spacing by construction. Nets are routed by negotiated congestion. Where clashes remain, the nets around them are routed again as one exact CP-SAT model (the ortools package, one worker, a fixed seed and a deterministic-time limit) in a window with all else fixed, and then all nets as one model. A cell that still does not route is widened by one contacted pitch at the stage boundary nearest the clashes, up to six times, and each widening is printed with its reason. Each cell's description holds the room at its stage boundaries that a search by widening and then narrowing one boundary at a time found, so that an ordinary build routes at the first try.
 
@@ -62,25 +62,23 @@ Pins are Metal1 pads at least as large as the block's Via1 landing (0.29 µm wid
 | area | 65.3 µm² | 79.8 µm² | 52.6 µm² | 68.9 µm² |
 | area goal, 1.10 times the anchor | 57.9 µm², not met | 75.8 µm², not met | | |
 | room between stages | 10 contacted pitches | 14 contacted pitches | | |
-| generation time under `taskset -c 0,1` | 17.6 s | 12.1 s | | |
+| generation time under `taskset -c 0,1` | 15.5 s | 18.4 s | | |
 
-The anchor of sg13seq_dfsbp_1 is sg13g2_dfrbp_1, and that of sg13seq_edfrbp_1 is sg13g2_sdfrbp_1. Our widths and areas are those that `signoff run signoff/sg13seq.toml` reported on commit eda2db1, and the kit's are its LEF sizes. The generation times are those that `taskset -c 0,1 .venv/bin/python -m sg13seq all` printed on the same commit, one core per cell. Both goals are rows of `signoff/pending` with the width.
+The anchor of sg13seq_dfsbp_1 is sg13g2_dfrbp_1, and that of sg13seq_edfrbp_1 is sg13g2_sdfrbp_1. Our widths and areas are those that `signoff run signoff/sg13seq.toml` reported on commit cf570d3, and the kit's are its LEF sizes. The generation times are those that `taskset -c 0,1 .venv/bin/python -m sg13seq all` printed on the same commit. Each cell is built on one core, and the whole command took 35.6 s. Both goals are rows of `signoff/pending` with the width.
 
 ## Pin access
 
 The pin-access probe, `block/pin_access/run.sh`, places a 24-flop shift register of one cell with a kit sg13g2_buf_1 before each D at 70 % utilisation and routes it with OpenROAD to the end of detailed routing. Its README tells how. We ran
 
-    block/pin_access/run.sh SCRATCH sg13seq_dfsbp_1
-    block/pin_access/run.sh SCRATCH sg13seq_edfrbp_1
-    block/pin_access/run.sh SCRATCH sg13g2_dfrbp_1
+    block/pin_access/run.sh SCRATCH sg13seq_dfsbp_1 sg13seq_edfrbp_1 sg13g2_dfrbp_1
 
-on commit eda2db1, with our LEF files as committed there. Times are in seconds on one thread.
+on commit cf570d3, with our LEF files as committed there. Times are in seconds on one thread.
 
 | cell | pins without access point | violations after detailed routing | iterations | detailed routing, wall |
 |---|---|---|---|---|
-| sg13seq_dfsbp_1 | 0 | 0 | 4 | 7.5 |
-| sg13seq_edfrbp_1 | 0 | 0 | 2 | 4.1 |
-| sg13g2_dfrbp_1 | 0 | 0 | 2 | 3.0 |
+| sg13seq_dfsbp_1 | 0 | 0 | 4 | 6.6 |
+| sg13seq_edfrbp_1 | 0 | 0 | 2 | 5.6 |
+| sg13g2_dfrbp_1 | 0 | 0 | 2 | 2.3 |
 
 The probe is a measurement for this README until the scan chain block exists, and `make test` does not run it.
 

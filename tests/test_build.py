@@ -5,7 +5,7 @@ import re
 import gdstk
 import pytest
 
-from sg13seq import gds, rules
+from sg13seq import gds
 from sg13seq.circuits import Cell, Folder, Sizer, StageBuilder
 from sg13seq.layout import build, place
 from sg13seq.layout.grid import POLY, Grid

@@ -5,7 +5,6 @@ from itertools import product
 
 import pytest
 
-from sg13seq import rules
 from sg13seq.circuits import GROUND, POWER, Cell, Folder, Sizer, Stage, StageBuilder, Transistor
 from sg13seq.layout import device, place
 from sg13seq.layout.device import Finger, Run

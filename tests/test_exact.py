@@ -5,7 +5,6 @@ from collections import defaultdict
 import pytest
 from ortools.sat.python import cp_model
 
-from sg13seq import rules
 from sg13seq.circuits import Cell, Folder, Sizer, StageBuilder
 from sg13seq.layout import build, exact, place
 from sg13seq.layout.grid import Grid

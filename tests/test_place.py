@@ -5,11 +5,10 @@ from collections import Counter
 
 import pytest
 
-from sg13seq import cdl, rules
+from sg13seq import cdl
 from sg13seq.circuits import GROUND, POWER, Cell, CircuitError, Folder, Sizer, Stage, StageBuilder, Transistor
 from sg13seq.euler import Column
 from sg13seq.layout import device, place
-from sg13seq.layout.template import Frame
 
 RATIO = 2.7
 

@@ -50,25 +50,30 @@ For each run the script prints a line that starts with `RESULT`, the violations 
 
 ## Results
 
-Two commands made the figures below, both run side by side on commit 3a429ed with the probe as it is in this folder. Our LEF was given as a file taken from a commit with `git show COMMIT:lef/sg13seq_dfsbp_1.lef`. The first command probed the reference and the LEF committed at 3a429ed, which is the redrawn cell without Metal2. The second probed the LEF committed at 62398c0, the first cell, which still has Metal2 obstructions.
+    block/pin_access/run.sh -u 70 /tmp/pinprobe/results sg13g2_dfrbp_1 sg13seq_dfsbp_1
 
-    block/pin_access/run.sh -u 70,50 /tmp/pinprobe/runs-3a429ed sg13g2_dfrbp_1 /tmp/pinprobe/lef-3a429ed/sg13seq_dfsbp_1.lef
-    block/pin_access/run.sh -u 70,50 -t 7200 /tmp/pinprobe/runs-62398c0 /tmp/pinprobe/lef-62398c0/sg13seq_dfsbp_1.lef
+This ran on commit 62398c0, with the sg13seq_dfsbp_1 LEF committed at that commit, which still had Metal2 obstructions. OpenROAD reported its version as 26Q2. Times are in seconds on one thread.
 
-OpenROAD reported its version as 26Q2. Times are in seconds on one thread.
+| cell | utilisation | pins without access point | violations | iterations | pin access wall / CPU | detailed routing wall / CPU |
+|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | 70 % | 0 | 0 | 2 | 45.9 / 45.9 | 3.2 / 3.2 |
+| sg13seq_dfsbp_1 | 70 % | 24, all SET_B | 19 | 18 | 100.7 / 100.6 | 774.2 / 773.9 |
 
-| cell | LEF of | utilisation | pins without access point | violations | iterations | pin access wall / CPU | detailed routing wall / CPU |
-|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | kit | 70 % | 0 | 0 | 2 | 60.5 / 60.4 | 3.2 / 3.2 |
-| sg13g2_dfrbp_1 | kit | 50 % | 0 | 0 | 2 | 75.3 / 74.8 | 3.4 / 3.3 |
-| sg13seq_dfsbp_1 | 3a429ed | 70 % | 0 | 0 | 2 | 77.4 / 77.3 | 4.7 / 4.7 |
-| sg13seq_dfsbp_1 | 3a429ed | 50 % | 0 | 0 | 2 | 53.4 / 53.4 | 4.3 / 4.3 |
-| sg13seq_dfsbp_1 | 62398c0 | 70 % | OLD70 |
-| sg13seq_dfsbp_1 | 62398c0 | 50 % | OLD50 |
+In that sg13seq_dfsbp_1 every violation is a Metal2 short or spacing violation between a D net and the flop's own Metal2 obstruction, and the count stays put from the fifth iteration to the cap.
 
-The first command took 4 min 45 s and the second SECOND. Pin access takes about a minute for each of these blocks and moves with the placement. Detailed routing takes seconds when every pin can be left cleanly.
+The cells drawn on GatPoly and Metal1 alone were probed with
 
-The redrawn cell routes like the kit's flop, clean in 2 iterations with every pin reached, at both utilisations. The cell of 62398c0 leaves all 24 SET_B pins without an access point, and detailed routing of the rest never converges. All of its remaining violations are Metal2 shorts and spacing violations between a D net and the flop's own Metal2 obstruction. At 70 % their count falls from 110 to 13 by the ninth iteration and ends at 19 at the cap.
+    block/pin_access/run.sh SCRATCH sg13seq_dfsbp_1 sg13seq_edfrbp_1 sg13g2_dfrbp_1
+
+on commit cf570d3, with our LEF files as committed there.
+
+| cell | utilisation | pins without access point | violations | iterations | pin access wall / CPU | detailed routing wall / CPU |
+|---|---|---|---|---|---|---|
+| sg13seq_dfsbp_1 | 70 % | 0 | 0 | 4 | 41.4 / 41.4 | 6.6 / 6.6 |
+| sg13seq_edfrbp_1 | 70 % | 0 | 0 | 2 | 131.1 / 131.0 | 5.6 / 5.6 |
+| sg13g2_dfrbp_1 | 70 % | 0 | 0 | 2 | 54.3 / 54.3 | 2.3 / 2.3 |
+
+Runs at 50 % utilisation are not reported here.
 
 ## What the router expects of a cell
 

@@ -79,8 +79,7 @@ def _repair_group(grid, nets, held, disputed, report):
                 kept[net.signal] = own
                 continue
             outside = [element for element in own if element not in inside]
-            terminals = _pieces(grid, net, outside, low, high)
-            kept[net.signal] = outside
+            terminals, kept[net.signal] = _pieces(grid, net, outside, low, high)
             if len(terminals) > 1:
                 part.append(Net(net.name, terminals, net.signal))
         found, reason = exact.solve(Settled(grid, kept), part,
@@ -96,8 +95,9 @@ def _repair_group(grid, nets, held, disputed, report):
 
 
 def _pieces(grid, net, outside, low, high):
-    """The connected pieces of a net after cutting it back to the given elements, each
-    as the vertices it offers inside or beside the window."""
+    """The pieces of a net after cutting it back to the given elements: for each piece
+    that holds a terminal, the vertices it offers inside or beside the window, and the
+    elements that the pieces keep. A stray element joined to no terminal is dropped."""
     joins = Joins()
     for terminal in net.terminals:
         first = min(terminal)
@@ -109,9 +109,11 @@ def _pieces(grid, net, outside, low, high):
             joins.join(ends[0], ends[1])
         else:
             joins.root(element)
+    rooted = {joins.root(min(terminal)) for terminal in net.terminals}
     groups = defaultdict(set)
     for vertex in list(joins.parent):
-        groups[joins.root(vertex)].add(vertex)
+        if joins.root(vertex) in rooted:
+            groups[joins.root(vertex)].add(vertex)
 
     pieces = []
     for vertices in groups.values():
@@ -119,4 +121,6 @@ def _pieces(grid, net, outside, low, high):
                 if not grid.columns_of(vertex) or any(low - 1 <= column <= high + 1 for column in grid.columns_of(vertex))}
         if near:
             pieces.append(frozenset(near))
-    return sorted(pieces, key=min)
+    kept = [element for element in outside
+            if joins.root(grid.elements[element].ends[0] if len(grid.elements[element].ends) == 2 else element) in rooted]
+    return sorted(pieces, key=min), kept

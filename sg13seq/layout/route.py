@@ -43,7 +43,7 @@ class Router:
 
     def __init__(self, grid, nets, rounds=150):
         self.grid = grid
-        self.nets = {net.name: net for net in nets}
+        self.nets = {net.name: Net(net.name, net.terminals, net.signal) for net in nets}
         self.order = [net.name for net in nets]
         self.rounds = rounds
         self.holders = [defaultdict(int) for _ in grid.elements]

@@ -46,20 +46,29 @@ When a pin has no access point, `pin_access` stops with `ERROR DRT-0073`. The ro
 
 A CELL is a cell name or the path of a LEF file named after its cell. A name is looked up in our `lef/` first and in the kit's cell LEF second. `FLOW_HOME` must point at OpenROAD-flow-scripts and `openroad` must be on the path. Each cell and utilisation gets its own run folder `SCRATCH/CELL_uPERCENT`, with the netlist, the OpenROAD log, the placed and routed databases, the router's violation report and `result.txt`.
 
-For each run the script prints a line that starts with `RESULT`, the violations by kind and by the probed cell's pin whose net they touch, and the access points that pin access chose for each pin of the probed cell, counted as on or off the Metal2 track (x) and the Metal1 track (y). At the end comes a table of all runs. The pin-access time is that of the last `pin_access` round, the one whose result is routed. A missing tool or file, an OpenROAD error other than DRT-0073, a time-out or a result it cannot read stops the script with a message and a non-zero status. It is a measurement, so `make test` does not call it.
+For each run the script prints a line that starts with `RESULT`, the violations by kind and by the probed cell's pin whose net they touch, and the access points that pin access chose for each pin of the probed cell, counted as on or off the Metal2 track (x) and the Metal1 track (y). At the end comes a table of all runs. The pin-access time is that of the last `pin_access` round, the one whose result is routed. The iteration count is what the router ran up to the cap. It skips some numbers of its schedule, so fewer than 21 iterations can reach the cap of 20. A missing tool or file, an OpenROAD error other than DRT-0073, a time-out or a result it cannot read stops the script with a message and a non-zero status. It is a measurement, so `make test` does not call it.
 
 ## Results
 
-    block/pin_access/run.sh -u 70 /tmp/pinprobe/results sg13g2_dfrbp_1 sg13seq_dfsbp_1
+Two commands probed the first cell and the redraw, both run side by side on commit 3a429ed with the probe as it is in this folder. Our LEF was given as a file taken from a commit with `git show COMMIT:lef/sg13seq_dfsbp_1.lef`. The first command probed the reference and the LEF committed at 3a429ed, a redraw without Metal2. The second probed the LEF committed at 62398c0, the first cell, which still has Metal2 obstructions.
 
-This ran on commit 62398c0, with the sg13seq_dfsbp_1 LEF committed at that commit, which still had Metal2 obstructions. OpenROAD reported its version as 26Q2. Times are in seconds on one thread.
+    block/pin_access/run.sh -u 70,50 /tmp/pinprobe/runs-3a429ed sg13g2_dfrbp_1 /tmp/pinprobe/lef-3a429ed/sg13seq_dfsbp_1.lef
+    block/pin_access/run.sh -u 70,50 -t 7200 /tmp/pinprobe/runs-62398c0 /tmp/pinprobe/lef-62398c0/sg13seq_dfsbp_1.lef
 
-| cell | utilisation | pins without access point | violations | iterations | pin access wall / CPU | detailed routing wall / CPU |
-|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | 70 % | 0 | 0 | 2 | 45.9 / 45.9 | 3.2 / 3.2 |
-| sg13seq_dfsbp_1 | 70 % | 24, all SET_B | 19 | 18 | 100.7 / 100.6 | 774.2 / 773.9 |
+OpenROAD reported its version as 26Q2. Times are in seconds on one thread.
 
-In that sg13seq_dfsbp_1 every violation is a Metal2 short or spacing violation between a D net and the flop's own Metal2 obstruction, and the count stays put from the fifth iteration to the cap.
+| cell | LEF of | utilisation | pins without access point | violations | iterations | pin access wall / CPU | detailed routing wall / CPU |
+|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | kit | 70 % | 0 | 0 | 2 | 60.5 / 60.4 | 3.2 / 3.2 |
+| sg13g2_dfrbp_1 | kit | 50 % | 0 | 0 | 2 | 75.3 / 74.8 | 3.4 / 3.3 |
+| sg13seq_dfsbp_1 | 3a429ed | 70 % | 0 | 0 | 2 | 77.4 / 77.3 | 4.7 / 4.7 |
+| sg13seq_dfsbp_1 | 3a429ed | 50 % | 0 | 0 | 2 | 53.4 / 53.4 | 4.3 / 4.3 |
+| sg13seq_dfsbp_1 | 62398c0 | 70 % | 24, all SET_B | 19 | 18 | 141.8 / 140.9 | 764.9 / 763.6 |
+| sg13seq_dfsbp_1 | 62398c0 | 50 % | 24, all SET_B | 20 | 16 | 100.9 / 100.8 | 3404.5 / 3402.2 |
+
+The first command took 4 min 45 s and the second 81 min 48 s. Pin access takes about a minute for each of these blocks and moves with the placement. Detailed routing takes seconds when every pin can be left cleanly.
+
+The redraw of 3a429ed routes like the kit's flop, clean in 2 iterations with every pin reached, at both utilisations. The cell of 62398c0 leaves all 24 SET_B pins without an access point, and detailed routing of the rest does not converge. Its remaining violations are Metal2 shorts and spacing violations between a D net and the flop's own Metal2 obstruction, all 19 at 70 % and 19 of the 20 at 50 %, where one more touches a CLK net. At 70 % their count falls from 110 to 13 by the ninth iteration and ends at 19 at the cap.
 
 The cells drawn on GatPoly and Metal1 alone were probed with
 
@@ -73,7 +82,7 @@ on commit cf570d3, with our LEF files as committed there.
 | sg13seq_edfrbp_1 | 70 % | 0 | 0 | 2 | 131.1 / 131.0 | 5.6 / 5.6 |
 | sg13g2_dfrbp_1 | 70 % | 0 | 0 | 2 | 54.3 / 54.3 | 2.3 / 2.3 |
 
-Runs at 50 % utilisation are not reported here.
+Those runs were made at 70 % only.
 
 ## What the router expects of a cell
 
@@ -83,6 +92,6 @@ Metal1 pins are reached only from above, through a Via1. Pin access counted no v
 
 Pin access first tries via centres where a Metal2 track (x, 0.42 µm pitch from the die origin) crosses a Metal1 track (y, 0.48 µm pitch) within the pin. Next come the pin's centre, the points where the via landing touches the pin's edge, and finally track points just outside the pin. The 0.48 µm site is not a multiple of the 0.42 µm Metal2 pitch and the 3.78 µm row is not a multiple of 0.48 µm, so a cell meets seven column offsets and eight row offsets to the tracks, and the router checks each offset that occurs in the block on its own. Among the 48 instances of the 70 % block of the 62398c0 cell it formed 42 groups. A pin has to be reachable at every offset. A pad no larger than the via landing still is, since the router falls back to the pad's centre, which does not depend on the tracks, but the via then sits off the track.
 
-Off-track access routes well. The kit's D got most of its access points off the Metal2 track, and the Q and Q_N of the 62398c0 cell nearly half of theirs, and none of these nets had a violation. The kit's inputs are single Metal1 rectangles of at least 0.32 µm each way (CLK 0.54 by 0.32 µm, D 0.345 by 0.82 µm), and sg13g2_dfrbp_1 has no Metal2. The pins of the 3a429ed cell are built from 0.16 µm Metal1 lines and pads 0.29 µm wide and 0.34 µm or more tall, with no Metal2 in the cell, and most of their access points land on both tracks, for example 22 of the 24 on SET_B at 70 %.
+Off-track access routes well. The kit's D got most of its access points off the Metal2 track, the Q and Q_N of the 62398c0 cell about half of theirs, and none of these nets had a violation. The kit's inputs are single Metal1 rectangles of at least 0.32 µm each way (CLK 0.54 by 0.32 µm, D 0.345 by 0.82 µm), and sg13g2_dfrbp_1 has no Metal2. The pins of the 3a429ed cell are built from 0.16 µm Metal1 lines and pads 0.29 µm wide and 0.34 µm or more tall, with no Metal2 in the cell, and most of their access points land on both tracks, for example 22 of the 24 on SET_B at 70 %.
 
 Two things failed in the 62398c0 cell. Each of the three SET_B pads lies under the cell's Metal2 obstruction, so no Via1 fits anywhere on SET_B. D does get access points, but its pad sits in a Metal2 enclosure of the cell's own obstruction whose openings are 0.31 µm wide, while a Metal2 wire needs 0.20 µm plus 0.21 µm spacing on each side. Pin access accepts D because it checks only the via and its stub, and detailed routing then cannot leave the pad without a violation. Keeping Metal2 out of the cell avoids both, because the router then has the whole Metal2 layer above the pins.

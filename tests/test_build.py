@@ -7,8 +7,8 @@ import pytest
 
 from sg13seq import gds
 from sg13seq.circuits import Cell, Folder, Sizer, StageBuilder
-from sg13seq.layout import build, place
-from sg13seq.layout.grid import POLY, Grid
+from sg13seq.layout import build, finish, place
+from sg13seq.layout.grid import M1, POLY, Grid
 from sg13seq.layout.route import RoutingError
 from sg13seq.layout.template import Frame
 
@@ -162,3 +162,37 @@ def test_widening_stops_at_its_count(table, stages, monkeypatch):
         build.build(table, two_inverters(stages), limit=2, report=notes.append)
     assert caught.value.nets == ["inner"]
     assert sum("one contacted pitch more" in note for note in notes) == 2
+
+
+# where to widen
+class Boundaries:
+    def __init__(self, xs):
+        self.boundaries = xs
+
+
+@pytest.mark.parametrize("places, busiest", [
+    ([100, 110, 900], 0), ([100, 900, 910], 1),
+    ([900, 910, 100], 1), ([910, 100, 110], 0),
+    ([100, 900], 0), ([], 0),
+])
+def test_busiest_boundary(places, busiest):
+    assert build._busiest_boundary(Boundaries([0, 1000]), places) == busiest
+
+
+def test_gap_between_two_pieces_of_one_net_is_closed(table, stages):
+    cell = two_inverters(stages)
+    frame = Frame(table)
+    placement = place.place(frame, cell, [0])
+    fixed, _, diffusions, fingers, channel = build.fixed_shapes(frame, placement)
+    grid = Grid(frame, placement.width, placement.columns, fixed, diffusions, ["A", "Y"],
+                {column.x for column in placement.gates})
+    row = len(grid.rows) // 2
+    column = next(c for c in range(len(grid.columns) - 1)
+                  if all(grid.usable(grid.node[M1, c + step, row], "inner") for step in (0, 1))
+                  and grid.usable(grid.wire[M1, c, row, "h"], "inner"))
+    apart = [grid.node[M1, column, row], grid.node[M1, column + 1, row]]
+    occupancy = finish.Occupancy(grid, {"inner": list(apart)})
+
+    finish.close_gaps(grid, occupancy, {})
+
+    assert grid.wire[M1, column, row, "h"] in occupancy.held["inner"]

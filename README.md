@@ -8,9 +8,9 @@ Every cell is generated from a transistor-level description by the Python packag
 
 | cell | function | nearest shipped flop | state |
 |---|---|---|---|
-| sg13seq_dfsbp_1 | D flop with active-low set | sg13g2_dfrbp_1 | drawn, through drc, lvs, abutment, lef, pex and original |
-| sg13seq_edfrbp_1 | D flop with enable E and active-low reset | sg13g2_dfrbp_1 | drawn, through drc, lvs, abutment, lef, pex and original |
-| sg13seq_sdfsbp_1 | scan flop with active-low set | sg13g2_sdfrbp_1 | drawn, through drc, lvs, abutment, lef, pex and original |
+| sg13seq_dfsbp_1 | D flop with active-low set | sg13g2_dfrbp_1 | drawn and characterised |
+| sg13seq_edfrbp_1 | D flop with enable E and active-low reset | sg13g2_dfrbp_1 | drawn and characterised |
+| sg13seq_sdfsbp_1 | scan flop with active-low set | sg13g2_sdfrbp_1 | drawn and characterised |
 
 The other six cells of the first release are rows of `signoff/pending` until they are drawn.
 

@@ -1028,6 +1028,9 @@ def main(argv=None):
             target = arguments.out / plan.corner.name / f"{plan.cell}.json"
             target.parent.mkdir(parents=True, exist_ok=True)
             target.write_text(json.dumps(serialisable(cell), indent=1, sort_keys=True))
+            for job, result in sorted(zip(jobs, results), key=lambda pair: pair[0].name):
+                print(f"characterise: {plan.cell} {plan.corner.name} {job.name}: {result.transients} transients "
+                      f"in {job.searches} searches, {result.cpu:.1f} s CPU, {result.wall:.1f} s wall")
             print(f"characterise: {plan.cell} {plan.corner.name}: {figures['transients']} transients, "
                   f"{figures['cpu_s'] / 60:.2f} CPU-minutes, {figures['wall_s'] / 60:.2f} minutes of "
                   f"process wall time in {figures['jobs']} ngspice processes")

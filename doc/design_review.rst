@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table carries the sixteen findings of *Design review of the sg13seq plan*, the nine of its first round and the seven of its second round (numbers 1 to 16), one row each. Two more cases found on a second reading of *sg13seq architecture* are rows R1 and R2, and the three cases of the first generated cell that led to the new layout engine are rows E1 to E3. Each row says in short how the plan failed, how much harm that would have done, what we changed and what covers it. A cover is a run, named by its command, a test, or a row of the project's pending list (``signoff/pending``) that stands until that run exists and passes. The layout engine and the three central cells, sg13seq_dfsbp_1, sg13seq_edfrbp_1 and sg13seq_sdfsbp_1, are built. The drawn checks of ``signoff`` pass on all three, and they cover rows E1 and E2 in part. Every other cover of the characterisation, the upset study and the block is still a pending row.
+This table carries the sixteen findings of *Design review of the sg13seq plan*, the nine of its first round and the seven of its second round (numbers 1 to 16), one row each. Two more cases found on a second reading of *sg13seq architecture* are rows R1 and R2, and the three cases of the first generated cell that led to the new layout engine are rows E1 to E3. Each row says in short how the plan failed, how much harm that would have done, what we changed and what covers it. A cover is a run, named by its command, a test, or a row of the project's pending list (``signoff/pending``) that stands until that run exists and passes. The layout engine and the three central cells, sg13seq_dfsbp_1, sg13seq_edfrbp_1 and sg13seq_sdfsbp_1, are built and characterised at both corners. The drawn checks of ``signoff`` and its logic, liberty and arcs checks pass on all three, and they cover rows E1 and E2 in part and rows 1, 3 and 8. Every cover of the upset study and the block is still a pending row.
 
 We rate a case high when it would lose a cell or a view or let a check pass on a wrong cell, medium when a run would fail or stall where it should pass, and low when only the bookkeeping would be wrong.
 
@@ -19,20 +19,20 @@ We rate a case high when it would lose a cell or a view or let a check pass on a
      - Transient cap per cell
      - The characteriser stopped at 600 transients per cell, and the scan cell needs more. sg13seq_sdfsbp_1 has 98 delay runs and 138 to 300 constraint searches per corner, which at 5 to 8 transients per search come to 788 to 1,202 (*Design review of the sg13seq plan*, finding 1). It would have shipped without Liberty.
      - high
-     - The cap is 12 transients per search. The characteriser prints each cell's transient count and time, and the CI budget is priced from those counts.
-     - ``sg13seq:liberty``, ``sg13seq:arcs``
+     - The cap is 12 transients per search, and a search that reaches it stops the characteriser with an error. The characteriser prints the transients, searches and CPU time of every job, cell and corner, and the CI budget is priced from those counts.
+     - the CI run of ae95665 (``HOME=$(mktemp -d) bash .ci/run`` on a clean clone): 10,092 transients for the three central cells at both corners, 1,312 searches of 4 to 11 transients, and logic, liberty and arcs passed; ``tests/test_characterise.py`` (a search one transient past its limit fails)
    * - 2
      - CI time
      - About 14,500 characterisation and 25,000 upset transients, each loading its own models at 1 to 2 s, put a landing with ``signoff run`` at 110 minutes or more on 8 cores, where 60 are allowed (*Design review of the sg13seq plan*, finding 2).
      - medium
-     - Each search and each strike series runs in one ngspice process, strikes start from a held state and last 1.5 ns, the sweep runs downward and stops early, and the study runs once per build. The priced total is still about 63 minutes (*Design review of the sg13seq plan*, finding 2), so the first characterisation work measures every step and brings it under 50 minutes on 8 cores.
+     - Each search and each strike series runs in one ngspice process, strikes start from a held state and last 1.5 ns, the sweep runs downward and stops early, and the study runs once per build. The priced total is still about 63 minutes (*Design review of the sg13seq plan*, finding 2), so the first characterisation work measures every step and brings it under 50 minutes on 8 cores. With three cells characterised at both corners, the whole of CI took 7.6 minutes on 8 cores on commit ae95665.
      - ``release:ci:minutes``
    * - 3
      - Slew thresholds
      - The plan took slew from 30 % to 70 % of VDD as the kit's, but the kit's Liberty states 20 % and 80 %. On the Q edge of sg13g2_dfrbp_1 at 65 fF the two give 171 and 269 ps, so tables measured the first way under the kit's header would be 36 % short on every slew (*Design review of the sg13seq plan*, finding 3).
      - medium
-     - 20 % and 80 % in the Liberty header, in every measurement and in the input ramps. This is decided for the characteriser, which is not built yet.
-     - ``sg13seq:arcs``, ``release:view:liberty``
+     - 20 % and 80 % in the Liberty header, in every measurement and in the input ramps, whose full length is the slew over 0.6.
+     - the arcs check in the CI run of ae95665, which re-simulated one point of every delay and slew table with the library's thresholds and passed 234 of 234 items; ``tests/test_characterise.py`` (the ramp and the slew of both senses)
    * - 4
      - Datasheet one landing behind
      - ``make`` built the datasheet from the committed upset report, while the study ran only inside ``signoff run``. After a change such as a wider slave keeper, the rebuilt datasheet was the old one, ``[[rebuilt]]`` matched it, and the release carried the previous cell's critical charge.
@@ -61,8 +61,8 @@ We rate a case high when it would lose a cell or a view or let a check pass on a
      - Constraint grid of 3 × 3
      - Setup and hold taken on a 3 × 3 grid come out optimistic between its points. Rebuilt from any 3 × 3 subset of their 4 × 4 points, the kit's sg13g2_sdfrbp_1 D tables at the slow corner are off by 30 to 98 ps on the optimistic side, for example 551 ps against 649 ps for falling D at 1.263 ns data slew (*Design review of the sg13seq plan*, finding 8). The arcs check simulates at our own grid points, so it would pass.
      - high
-     - All 16 points of the kit's constraint grid, counted in the budget. This is decided for the characteriser, which is not built yet.
-     - ``release:view:liberty``, ``release:ci:minutes``
+     - All 16 points of the kit's constraint grid, each found by its own search, and counted in the budget.
+     - the committed Liberty (every constraint table is 4 × 4), the arcs check in the CI run of ae95665, and the budget in the README's section on characterisation, which ``release:ci:minutes`` keeps open
    * - 9
      - Next-release rows
      - Drive 4 and the retention-friendly variant belong to the next release. Keyed to a ``signoff`` check that nothing fails under, their rows would draw a demand for removal on every run, and yet they must stand so that the release waits for them.
@@ -79,14 +79,14 @@ We rate a case high when it would lose a cell or a view or let a check pass on a
      - Glitch at a hold-still constraint
      - Constraints where Q must not change were placed at the point of failure with no margin. With E falling just before CLK, Q = 0 and D = 1, the master starts near its metastable point close to the failing offset, and Q can glitch before it settles to the right value. A test of the final state alone misses the glitch.
      - high
-     - Where Q should stay still, the search also fails any offset at which Q or Q_N leaves its rail by more than 10 % of VDD. This is decided for the characteriser, which is not built yet.
-     - ``release:view:liberty``, whose reason states the rule
+     - Where Q should stay still, the search also fails any offset at which Q or Q_N leaves its rail by more than 10 % of VDD after the inputs are set.
+     - ``tests/test_characterise.py`` (a bump of 10.5 % of VDD below an offset and 9.5 % above it puts the constraint at that offset, for either stored value), and the cross-check in the CI run of ae95665, whose select-pin rows judge the still case with their own criteria
    * - 10
      - CI budget
      - The revised budget summed to 121 CPU-minutes against its own 120, counted 200 constraint searches per cell and corner where the pin lists give 108 to 392, priced an upsetting node at 0.8 s where bisection and sweep take about 1.8 s, and left out about 24 minutes of fault builds that characterised. The recount of 135 to 160 CPU-minutes does not fit 60 minutes on 2 cores (*Design review of the sg13seq plan*, finding 10).
      - medium
-     - The table is recounted to about 112 CPU-minutes, fault builds never characterise, and the kit flops' study reruns only when the kit or the bench changes. The fit on 2 cores is measured, not assumed. The layout part is measured now: generating both cells took 35.6 s under ``taskset -c 0,1`` on commit cf570d3 (``taskset -c 0,1 .venv/bin/python -m sg13seq all``), one core at a time.
-     - ``release:ci:minutes``
+     - The table is recounted to about 112 CPU-minutes, fault builds never characterise, and the kit flops' study reruns only when the kit or the bench changes. The fit on 2 cores is measured, not assumed. The whole of CI with three cells characterised at both corners took 28.0 minutes under ``taskset -c 0,1`` on commit e64c9dd, 48.5 CPU-minutes of it characterisation. Priced at the measured cost of each kind of transient, nine cells at two corners come to about 223 CPU-minutes, because a search takes 6.6 transients where the plan counted 4 and a transient 0.25 s where it counted about 0.15 s.
+     - ``release:ci:minutes``, with the measured budget in the README's section on characterisation
    * - 11
      - Planted faults that crash their build
      - With D and E swapped in sg13seq_edfrbp_1, a ``make cell`` that characterised never stored 0 in the setup search of falling D, hit its 12-transient cap and crashed, and ``signoff`` counts a crash as no catch. D and SCD swapped in sg13seq_sdfsbp_1 failed the same way (*Design review of the sg13seq plan*, finding 11).

@@ -98,7 +98,7 @@ def subckt_ports(netlist, cell):
         text = Path(netlist).read_text()
     except OSError as error:
         raise CharacteriseError(f"the extracted netlist cannot be read: {error}") from error
-    found = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    found = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
     if not found:
         raise CharacteriseError(f"{netlist} has no subcircuit {cell}")
     return found.group(1).split()
@@ -434,37 +434,41 @@ def run_job(job, netlist, folder):
     return run_deck(text, folder, f"{job.cell} {job.corner.name} {job.name}")
 
 
-def run_deck(text, folder, label):
-    """One single-threaded ngspice process in a fresh run folder."""
+def run_ngspice(text, folder, deck_name="job.sp"):
+    """One single-threaded ngspice process on a deck in a fresh run folder, with its CPU and wall time.
+
+    Raises OSError where ngspice cannot start and RulesError where the kit is missing."""
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    try:
-        kit = rules.kit_root(KIT)
-    except rules.RulesError as error:
-        raise CharacteriseError(str(error)) from error
+    kit = rules.kit_root(KIT)
     shutil.copy(kit / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    (folder / "job.sp").write_text(text)
+    (folder / deck_name).write_text(text)
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     started_cpu = os.times()
     started = time.monotonic()
-    try:
-        result = subprocess.run(["ngspice", "-b", "job.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True)
-    except OSError as error:
-        raise CharacteriseError(f"{label}: ngspice cannot run: {error}") from error
+    result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=environment,
+                            capture_output=True, text=True)
     wall = time.monotonic() - started
     finished_cpu = os.times()
     cpu = (finished_cpu.children_user - started_cpu.children_user
            + finished_cpu.children_system - started_cpu.children_system)
-    (folder / "job.out").write_text(result.stdout + result.stderr)
+    return result, cpu, wall
+
+
+def run_deck(text, folder, label):
+    try:
+        result, cpu, wall = run_ngspice(text, folder)
+    except rules.RulesError as error:
+        raise CharacteriseError(str(error)) from error
+    except OSError as error:
+        raise CharacteriseError(f"{label}: ngspice cannot run: {error}") from error
+    (Path(folder) / "job.out").write_text(result.stdout + result.stderr)
     values, runs = parse(result.stdout, label)
     if result.returncode != 0:
         raise CharacteriseError(f"{label}: ngspice exited with {result.returncode}")
     return Outcome(values, runs, cpu, wall)
 
-
-# Plans of the jobs
 
 def levels_of(case_levels):
     return dict(case_levels)

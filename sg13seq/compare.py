@@ -5,8 +5,6 @@ import sys
 import tomllib
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from . import kitcheck, rules
 from .characterise import CONSTRAINT_SLEWS, LOADS, SLEWS
 
@@ -23,11 +21,9 @@ class CompareError(Exception):
 
 def load(path):
     try:
-        return parse_liberty(Path(path).read_text())
-    except OSError as error:
-        raise CompareError(f"{path} cannot be read: {error}") from error
-    except Exception as error:
-        raise CompareError(f"{path} cannot be parsed: {error}") from error
+        return kitcheck.parse_library(path)
+    except kitcheck.CheckError as error:
+        raise CompareError(str(error)) from None
 
 
 def find_cell(library, name, path):

@@ -10,9 +10,6 @@ energy agrees when our own integration lands within 10 % of the table.
 import argparse
 import json
 import os
-import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -24,7 +21,6 @@ import numpy as np
 from . import characterise, rules, timing
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = "ihp-sg13g2"
 FIGURES = ("setup", "hold", "recovery", "removal", "pulse", "energy")
 
 # Table points compared, as indices into the characteriser's grids
@@ -264,23 +260,12 @@ def deck(cell, corner, netlist, ports, inputs, bench):
 def simulate(text, folder, names, stop):
     """One single-threaded ngspice process in a fresh run folder, and its waveforms."""
     folder = Path(folder)
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
     try:
-        kit = rules.kit_root(KIT)
+        result, cpu, _ = characterise.run_ngspice(text, folder, "deck.sp")
     except rules.RulesError as error:
         raise CrossCheckError(str(error)) from error
-    shutil.copy(kit / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    before = os.times()
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True)
     except OSError as error:
         raise CrossCheckError(f"{folder.name}: ngspice cannot run: {error}") from error
-    after = os.times()
-    cpu = after.children_user - before.children_user + after.children_system - before.children_system
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise CrossCheckError(f"{folder.name}: ngspice exited with {result.returncode}")
@@ -661,13 +646,9 @@ def point(indices):
 
 def subckt_ports(netlist, cell):
     try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise CrossCheckError(f"the extracted netlist cannot be read: {error}") from error
-    found = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
-    if not found:
-        raise CrossCheckError(f"{netlist} has no subcircuit {cell}")
-    return found.group(1).split()
+        return characterise.subckt_ports(netlist, cell)
+    except characterise.CharacteriseError as error:
+        raise CrossCheckError(str(error)) from None
 
 
 def load_results(results_dir, corner, cell):

@@ -307,7 +307,8 @@ def liberty_cell(group, path):
     return Cell(name, inputs, outputs, found.group_name, tuple(map(text_of, found.args)), values, source=path)
 
 
-def read_liberty(path):
+def parse_library(path):
+    """The library group of a Liberty file, or a CheckError that says in one line why not."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -324,7 +325,12 @@ def read_liberty(path):
         raise CheckError(f"{path} is not valid Liberty: {error}") from None
     if library.group_name != "library":
         raise CheckError(f"{path} holds a {library.group_name} group, not a library")
+    return library
 
+
+def read_liberty(path):
+    path = Path(path)
+    library = parse_library(path)
     cells = {}
     for group in library.get_groups("cell"):
         cell = liberty_cell(group, path)

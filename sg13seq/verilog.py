@@ -14,8 +14,6 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from liberty.parser import ExceptionWithLineNum, LibertyParserError, parse_liberty
-
 from . import kitcheck
 
 PROGRAM = "python -m sg13seq.verilog"
@@ -79,20 +77,9 @@ class Library:
 def read_library(path):
     path = Path(path)
     try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise VerilogError(f"no Liberty file at {path}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise VerilogError(f"can't read the Liberty file {path}: {error}") from None
-
-    try:
-        library = parse_liberty(text)
-    except ExceptionWithLineNum as error:
-        raise VerilogError(f"{path} is not valid Liberty, line {error.line_num + 1}: {error.e!r}") from None
-    except LibertyParserError as error:
-        raise VerilogError(f"{path} is not valid Liberty: {error}") from None
-    if library.group_name != "library":
-        raise VerilogError(f"{path} holds a {library.group_name} group, not a library")
+        library = kitcheck.parse_library(path)
+    except kitcheck.CheckError as error:
+        raise VerilogError(str(error)) from None
 
     groups = {}
     for group in library.get_groups("cell"):

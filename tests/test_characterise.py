@@ -196,15 +196,20 @@ def test_energy_removes_what_charged_the_rising_output():
     assert ch.energy(swapped, "p", 1, 1.2, 0.1) == pytest.approx(1.2 - 0.132)
 
 
+def pwl_points(text, values):
+    """Times and levels of a PWL source, its brace expressions evaluated with the given parameters."""
+    points = [eval(token.strip("{}"), {"min": min, "max": max}, values)
+              for token in text[text.index("pwl(") + 4:-1].split()]
+    return points[0::2], points[1::2]
+
+
 def test_pulse_source_is_clipped_only_where_its_ramps_overlap():
     # a spare edge well before a slow ramp must leave the ramp as asked
     text = ch.source("D", 4)
     values = {"d_v0": 0, "d_v1": 0, "d_v2": 0, "d_v3": 0, "d_v4": 1, "vdd": 1.2,
               "d_t1": 0.1, "d_t2": 0.2, "d_t3": 0.3, "d_t4": 2.0,
               "d_r1": 0.02, "d_r2": 0.02, "d_r3": 0.02, "d_r4": 2.1}
-    points = [eval(token.strip("{}"), {"min": min, "max": max}, values)
-              for token in text[text.index("pwl(") + 4:-1].split()]
-    times, levels = points[0::2], points[1::2]
+    times, levels = pwl_points(text, values)
     assert times == sorted(times)
     assert times[-2] == pytest.approx((2.0 - 1.05) * 1e-9)
     assert times[-1] == pytest.approx((2.0 + 1.05) * 1e-9)
@@ -216,9 +221,7 @@ def test_narrow_pulse_is_clipped_at_the_crossing_of_its_ramps():
     values = {"clk_v0": 0, "clk_v1": 0, "clk_v2": 0, "clk_v3": 1, "clk_v4": 0, "vdd": 1.2,
               "clk_t1": 0.1, "clk_t2": 0.2, "clk_t3": 2.0, "clk_t4": 2.5,
               "clk_r1": 0.02, "clk_r2": 0.02, "clk_r3": 1.0, "clk_r4": 1.0}
-    points = [eval(token.strip("{}"), {"min": min, "max": max}, values)
-              for token in text[text.index("pwl(") + 4:-1].split()]
-    times, levels = points[0::2], points[1::2]
+    times, levels = pwl_points(text, values)
     # the ramps cross at 2.25 ns, three quarters of the way up
     assert times[-3] == pytest.approx(2.25e-9)
     assert levels[-3] == pytest.approx(0.75 * 1.2)

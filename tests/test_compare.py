@@ -36,4 +36,4 @@ def test_missing_cell_fails():
 
 def test_missing_file_exits_2(tmp_path, capsys):
     assert compare.main([str(tmp_path / "sg13seq_typ_1p20V_25C.lib")]) == 2
-    assert "cannot be read" in capsys.readouterr().err
+    assert "no Liberty file" in capsys.readouterr().err

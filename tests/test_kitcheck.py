@@ -43,15 +43,6 @@ def truth(text, names="ABC"):
     return kitcheck.evaluate(kitcheck.parse_expression(text, names), dict(zip(names, values)), full)
 
 
-def run(capsys, *arguments):
-    try:
-        status = kitcheck.main([str(argument) for argument in arguments])
-    except SystemExit as stop:
-        status = stop.code
-    out, err = capsys.readouterr()
-    return status, out, err
-
-
 # Expressions
 @pytest.mark.parametrize("text, same", [
     ("A B", "A&B"), ("A*B", "A&B"), ("A(B)", "A&B"), ("A+B", "A|B"), ("A'", "!A"),
@@ -129,16 +120,16 @@ def test_nearest_must_be_a_kit_flop(verdicts, name, problem):
 # Small Liberty files
 @pytest.mark.parametrize("proposed, library, status", [
     ("true", "true", 1), ("true", "inverted", 0), ("inverted", "true", 0), ("inverted", "inverted", 1)])
-def test_output_polarity(capsys, proposed, library, status):
-    result = run(capsys, "--cells", CASES / f"polarity_{proposed}.toml", "--liberty", CASES / f"polarity_{library}.lib")
+def test_output_polarity(run_main, proposed, library, status):
+    result = run_main(kitcheck.main, "--cells", CASES / f"polarity_{proposed}.toml", "--liberty", CASES / f"polarity_{library}.lib")
     last = "kitcheck: PASS, 1 cells" if status == 0 else "kitcheck: FAIL, 1 of 1 cells"
     assert (result[0], result[1].splitlines()[-1]) == (status, last)
 
 
 # IQN equals !IQ in every state but clear and preset together, which this flop lacks.
 @pytest.mark.xfail(strict=True, reason="state variables are free in the truth tables, so IQN and !IQ differ")
-def test_second_state_variable_matches_the_complement(capsys):
-    result = run(capsys, "--cells", CASES / "complement_written.toml", "--liberty", CASES / "polarity_inverted.lib")
+def test_second_state_variable_matches_the_complement(run_main):
+    result = run_main(kitcheck.main, "--cells", CASES / "complement_written.toml", "--liberty", CASES / "polarity_inverted.lib")
     assert result[0] == 1
 
 
@@ -155,17 +146,17 @@ def test_second_state_variable_matches_the_complement(capsys):
     (["--liberty", CASES / "polarity_true.lib", "--cells", CASES / "garbled.lib"], "can't read the cell table"),
     (["--kit", "ihp-sg13g2", "--liberty", CASES / "polarity_true.lib"], "not allowed with argument --kit"),
 ])
-def test_input_problems_stop(capsys, arguments, message):
-    status, out, err = run(capsys, *arguments)
+def test_input_problems_stop(run_main, arguments, message):
+    status, out, err = run_main(kitcheck.main, *arguments)
     assert (status, out) == (2, "")
     assert len(err.splitlines()) == 1
     assert err.startswith("kitcheck: ")
     assert re.search(message, err), err
 
 
-def test_unset_pdk_root_stops(capsys, monkeypatch):
+def test_unset_pdk_root_stops(run_main, monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
-    status, out, err = run(capsys)
+    status, out, err = run_main(kitcheck.main)
     assert (status, out, err) == (2, "", "kitcheck: PDK_ROOT is not set, so the Liberty of ihp-sg13g2 can't be found\n")
 
 

@@ -60,15 +60,6 @@ def kit_model(kit, tmp_path_factory):
     return path
 
 
-def run(capsys, *arguments):
-    try:
-        status = verilog.main([str(argument) for argument in arguments])
-    except SystemExit as stop:
-        status = stop.code
-    out, err = capsys.readouterr()
-    return status, out, err
-
-
 # Reference flop, from the Liberty functions alone
 
 def settle(tree, values):
@@ -423,11 +414,11 @@ ERRORS = {
 
 
 @pytest.mark.parametrize("case", ERRORS)
-def test_errors_exit_2_with_one_line(case, tmp_path, capsys):
+def test_errors_exit_2_with_one_line(case, tmp_path, run_main):
     source, message = ERRORS[case]
     path = source(tmp_path)
     out_folder = tmp_path / "out"
-    status, out, err = run(capsys, path, out_folder)
+    status, out, err = run_main(verilog.main, path, out_folder)
     assert status == 2
     assert out == ""
     assert err.startswith("verilog: ") and err.count("\n") == 1
@@ -435,13 +426,13 @@ def test_errors_exit_2_with_one_line(case, tmp_path, capsys):
     assert not out_folder.exists()
 
 
-def test_unknown_cell_name_fails(tmp_path, capsys):
-    status, out, err = run(capsys, FLOPS, tmp_path, "sg13seq_nothing_1")
+def test_unknown_cell_name_fails(tmp_path, run_main):
+    status, out, err = run_main(verilog.main, FLOPS, tmp_path, "sg13seq_nothing_1")
     assert status == 2 and "no cell sg13seq_nothing_1 in" in err
 
 
-def test_command_line_writes_named_cells(tmp_path, capsys):
-    status, out, err = run(capsys, FLOPS, tmp_path, "sg13seq_dfsbp_1", "test_dfnr_1")
+def test_command_line_writes_named_cells(tmp_path, run_main):
+    status, out, err = run_main(verilog.main, FLOPS, tmp_path, "sg13seq_dfsbp_1", "test_dfnr_1")
     assert status == 0 and err == ""
     assert sorted(path.name for path in tmp_path.iterdir()) == ["sg13seq_dfsbp_1.v", "test_dfnr_1.v"]
 

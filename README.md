@@ -110,6 +110,120 @@ with the LEF of sg13seq_sdfsbp_1 as it is committed at e4f5654. Times are in sec
 
 The probe is a measurement for this README until the scan chain block exists, and `make test` does not run it.
 
+## Characterisation
+
+Each cell is characterised on the netlist that `signoff extract` writes, `build/extracted/CELL.spice`, with the kit's ngspice models at the two corners of the specification, typ_1p20V_25C (tt, 1.20 V, 25 °C) and slow_1p08V_125C (ss, 1.08 V, 125 °C). `make characterise` runs three steps. `python -m sg13seq.characterise` measures every table into `build/characterise/CORNER/CELL.json`, `python -m sg13seq.liberty` writes `build/lib/sg13seq_CORNER.lib` from those results, and `python -m sg13seq.verilog` writes `build/verilog/CELL.v` from the typical Liberty. `make` copies both into `lib/` and `verilog/`, which are committed, and `signoff run` rebuilds and compares them through `[[rebuilt]]`. `make cell CELL=NAME` never characterises, so a planted fault in a circuit description is judged against the committed Liberty and Verilog.
+
+We use the kit's index grids and thresholds, so our tables and the kit's mean the same thing in one timing run. Delay is measured at 50 % of VDD and slew from 20 % to 80 %, and every input is a straight ramp whose 20 to 80 % time is the index, so the whole ramp lasts the slew over 0.6.
+
+| table | index | how |
+|---|---|---|
+| CLK to Q and Q_N, delay, slew and internal energy | 7 × 7, input slew by load | one transient per point, in which Q rises on one clock edge and falls on the next |
+| SET_B or RESET_B to Q and Q_N | 7 × 7 | one transient per point with the clock held low and one held high, the data opposing the pin, and the slower kept |
+| setup and hold of D, SCD, E and SCE | 4 × 4, data slew by clock slew | a search at every point, a select pin once for each stored level with the worse kept |
+| recovery and removal of SET_B and RESET_B | 4 × 4 | a search at every point |
+| minimum pulse width of CLK high, CLK low and the asynchronous pin | 4 points | a search at every point, the asynchronous pin at both clock levels |
+| pin capacitance and passive energy | 7 slews | each input rises and falls where the outputs stay, the data pins at both clock levels |
+| leakage | every input vector with each stored value it allows | an operating point |
+
+A constraint is the offset at which clock-to-Q grows by 10 % over its value at the longest offset, or at which the wrong value is stored, whichever comes first. Where Q must stay still, as when E falls before the clock, the offset also fails when Q or Q_N leaves its rail by more than 10 % of VDD. A pulse width only has to leave the right value. Internal energy is the supply energy of an event less VDD times the charge that raised the loaded output, counted from that output's own swing in the window. Leakage over the window is left in, because at heavy loads the current still flowing at the end of the window is the output's charging tail. Some inner stack nodes of a held flop settle through leakage alone over microseconds, so each leakage state is an operating point seeded with every node voltage from a transient that loads the state.
+
+### Searches
+
+All the searches of one table run in one ngspice process, with the search in its control loop, so the models load once. The deck's inputs are PWL sources whose every edge time, ramp and level is a parameter, and each step of a search sets them with `alterparam`, runs `tran` and judges the result in ngspice. A search starts from a guess taken from its neighbours on the grid (a plane through three of them inside the grid, a line along one slew on its edges) with a first step as large as that guess's likely error. It steps outwards, doubling the step, until it holds a passing and a failing offset, and then halves the bracket until it is no wider than 2 ps or 2 % of the value, whichever is larger. The table gets the passing end. A search that has not converged after 12 transients, or that reaches an end of its bracket without finding both outcomes, stops the characteriser with an error, as does any measurement that ngspice could not make.
+
+Every ngspice process runs single-threaded in its own folder under `build/characterise/runs`, and a pool of as many workers as the process may use cores runs them. ngspice holds its time step under the print step, which is 10 ps for delays and slews. A search, a passive energy or a leakage state reads only a pass, a level or a charge, so its print step is a 300th of its window. At the slowest input ramp a 33 ps slew read with a 67 ps step came out as 71 ps, which is why the delay tables keep 10 ps.
+
+### Against the kit's flops
+
+These are the committed Liberty files, which the CI run of commit ae95665 rebuilt from source and matched through `[[rebuilt]]`, beside the kit's Liberty of the same corner for each cell's nearest shipped flop. `python -m sg13seq.compare lib/sg13seq_typ_1p20V_25C.lib lib/sg13seq_slow_1p08V_125C.lib` prints them, one table per corner, and they are merged here. Delays are at the middle of the grid (0.3294 ns clock slew, 0.0648 pF), and setup is at 0.51636 ns on both pins.
+
+| cell | figure | typical, ours | typical, kit's | slow, ours | slow, kit's |
+|---|---|---|---|---|---|
+| sg13seq_dfsbp_1 | CLK to Q rise (ps) | 549 | 465 | 826 | 697 |
+| sg13seq_dfsbp_1 | CLK to Q fall (ps) | 519 | 415 | 786 | 638 |
+| sg13seq_dfsbp_1 | CLK to Q_N rise (ps) | 556 | 435 | 835 | 655 |
+| sg13seq_dfsbp_1 | CLK to Q_N fall (ps) | 514 | 441 | 773 | 667 |
+| sg13seq_dfsbp_1 | setup of D rise (ps) | 150 | 186 | 240 | 285 |
+| sg13seq_dfsbp_1 | setup of D fall (ps) | 143 | 171 | 226 | 237 |
+| sg13seq_dfsbp_1 | CLK capacitance (fF) | 3.18 | 2.80 | 3.07 | 2.61 |
+| sg13seq_edfrbp_1 | CLK to Q rise (ps) | 577 | 465 | 869 | 697 |
+| sg13seq_edfrbp_1 | CLK to Q fall (ps) | 500 | 415 | 767 | 638 |
+| sg13seq_edfrbp_1 | CLK to Q_N rise (ps) | 519 | 435 | 781 | 655 |
+| sg13seq_edfrbp_1 | CLK to Q_N fall (ps) | 508 | 441 | 766 | 667 |
+| sg13seq_edfrbp_1 | setup of D rise (ps) | 214 | 186 | 320 | 285 |
+| sg13seq_edfrbp_1 | setup of D fall (ps) | 217 | 171 | 301 | 237 |
+| sg13seq_edfrbp_1 | CLK capacitance (fF) | 3.08 | 2.80 | 2.98 | 2.61 |
+| sg13seq_sdfsbp_1 | CLK to Q rise (ps) | 570 | 467 | 864 | 698 |
+| sg13seq_sdfsbp_1 | CLK to Q fall (ps) | 502 | 416 | 773 | 638 |
+| sg13seq_sdfsbp_1 | CLK to Q_N rise (ps) | 517 | 432 | 781 | 649 |
+| sg13seq_sdfsbp_1 | CLK to Q_N fall (ps) | 511 | 435 | 776 | 657 |
+| sg13seq_sdfsbp_1 | setup of D rise (ps) | 254 | 252 | 362 | 395 |
+| sg13seq_sdfsbp_1 | setup of D fall (ps) | 160 | 224 | 242 | 346 |
+| sg13seq_sdfsbp_1 | CLK capacitance (fF) | 3.29 | 2.94 | 3.18 | 2.75 |
+
+The nearest shipped flop of sg13seq_dfsbp_1 and sg13seq_edfrbp_1 is sg13g2_dfrbp_1, and that of sg13seq_sdfsbp_1 is sg13g2_sdfrbp_1. Our clock-to-Q is 15 to 28 % longer than the kit's at both corners. The devices still have their first-order sizes, and the model-versus-extraction report, a row of `signoff/pending`, is where clock-to-Q will be set beside the model's prediction. Setup is shorter than the kit's for the D flop and for the scan flop's falling D, and longer for the enable flop, whose mux and input NAND stand before the master.
+
+### Verilog
+
+`verilog/CELL.v` is a behavioural model of the Liberty function. Asynchronous set and reset act at once, as levels, and an unknown clock or select gives an unknown state only where the two choices differ. The specify block takes every delay from the middle of the typical 7 × 7 grid (0.3294 ns slew, 0.0648 pF), every setup, hold, recovery and removal from point (1, 1) of the 4 × 4 grid (0.51636 ns on both pins), and every pulse width from the second point of its index, as the first line of each file says. Negative holds and removals are written as they are, with the delayed-signal form of `$setuphold` and `$recrem`. Yosys cannot read that form and Verilator does not drive every delayed signal, so under either one the model falls back to the bare checks with the same limits.
+
+### Checks
+
+`signoff run` simulates the tables again. In the CI run of ae95665, logic passed 25 of 25 items, liberty 41 of 41 and arcs 234 of 234, at both corners. The arcs check re-simulates one point of each delay and slew table, the setups, holds, recoveries, removals and pulse widths at one point, and the pin capacitance, leakage and energy within a factor of 1.35.
+
+`python -m sg13seq.crosscheck build/characterise` checks once more what `signoff` does not re-simulate, with decks and pass criteria written separately from the characteriser. Each setup, hold, recovery and removal at grid point (1, 1) and each pulse width at its second index must pass at its table value plus 5 ps or 5 %, whichever is larger, and fail at the value less the same margin, for a select pin at both stored levels. The internal energy of the clock-to-Q rising event is integrated again at two grid points and must agree within 10 %, and the step in supply energy from the lightest to the heaviest load must match ΔC·VDD² within 10 %. In the CI run of ae95665 all 48 rows agreed at the typical corner, and a run at the slow corner on the same tables, which CI does not make, agreed in all 48 rows as well. `make test` runs it at the typical corner.
+
+This cross-check found one fault before anything was committed. The PWL source clipped its last two edges as a pulse whenever they were closer than the ramp, so a searched edge that followed a spare edge by less than its own ramp started late and ran steep. By the cross-check's own estimate the tables were off by up to about 0.6 ns at the slowest data slews, and the arcs check had failed ten items. The source now clips only where the two ramps overlap, and `tests/test_characterise.py` holds a case of each.
+
+The searches themselves are tested on an ideal flop of switches, `tests/cases/characterise/ideal_flop.sp`. Its setup must come out as the hand calculation gives it, ln 16 master time constants, within 2 %. A search one transient past its limit must fail, a bracket with only passing or only failing offsets must fail, a glitch of 10.5 % of VDD below some offset and 9.5 % above it must put the constraint at that offset for either stored value, the worse of two stored levels must be taken whichever comes first, and a missing or garbled ngspice output must fail.
+
+### Run time and budget
+
+`.ci/run` prints the wall and CPU time of every stage, and the characteriser prints the transients, searches and CPU time of every job and the totals of every cell and corner. Two runs of `.ci/run` on clean clones give the figures below: `HOME=$(mktemp -d) bash .ci/run` of commit ae95665 on all 8 cores, and `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` of commit e64c9dd, whose code differs from ae95665 only in printing each job's figures. Times are in seconds.
+
+| stage | 8 cores, wall | 8 cores, CPU | 2 cores, wall | 2 cores, CPU |
+|---|---|---|---|---|
+| tests | 20.9 | 28.3 | 24.6 | 25.5 |
+| kit-overlap check | 1.2 | 1.9 | 1.5 | 1.6 |
+| generation | 21.1 | 21.8 | 27.0 | 27.1 |
+| extraction | 0.9 | 2.2 | 1.5 | 1.8 |
+| characterisation | 332.8 | 2570.9 | 1456.2 | 2908.6 |
+| cross-check | 8.9 | 63.1 | 34.7 | 67.8 |
+| sign-off | 44.2 | 272.4 | 102.4 | 199.5 |
+| whole `.ci/run` | 458 | | 1682 | |
+
+So CI takes 28.0 minutes on 2 cores today. The characteriser's own figures from the 2-core run are these.
+
+| cell | corner | transients | searches | CPU minutes |
+|---|---|---|---|---|
+| sg13seq_dfsbp_1 | typ_1p20V_25C | 957 | 112 | 4.65 |
+| sg13seq_dfsbp_1 | slow_1p08V_125C | 952 | 112 | 4.85 |
+| sg13seq_edfrbp_1 | typ_1p20V_25C | 1,792 | 240 | 8.33 |
+| sg13seq_edfrbp_1 | slow_1p08V_125C | 1,782 | 240 | 9.07 |
+| sg13seq_sdfsbp_1 | typ_1p20V_25C | 2,303 | 304 | 10.55 |
+| sg13seq_sdfsbp_1 | slow_1p08V_125C | 2,306 | 304 | 10.92 |
+
+The 1,312 searches took 4 to 11 transients each, 6.4 on average, and none reached the limit of 12 (CI run of ae95665, counted from the run folders). With the reference runs of the push-out limit, the constraint tables took 6.6 transients a search.
+
+The plan prices the whole of CI for nine cells at two corners. The next table sets its rows beside what the 2-core run measured for three cells, and beside what those measurements make of nine cells. For the nine cells we count the jobs from the pin lists (4,400 searches and 2,842 delay transients at two corners) and price them at the measured cost of a transient of their kind.
+
+| step | plan, count | plan, CPU minutes | measured, three cells | nine cells at measured cost, CPU minutes |
+|---|---|---|---|---|
+| pytest, generation, extraction | 9 cells, 5 kit flops | 6 | 0.9 | about 2 |
+| delay tables | about 1,800 transients of 3 ns | 7 | 882 transients at 0.70 s, 10.2 | 33 |
+| constraint tables | about 2,160 searches per corner, 4 transients of 2 ns each | 42 | 1,312 searches, 8,622 transients at 0.25 s, 36.2 | 122 |
+| capacitance, passive energy and leakage | not priced | | 588 runs, 1.9 | about 6 |
+| cross-check | not priced | | 1.1 | about 3 |
+| upset study of our cells | about 1,700 node-conditions | 27 | not built | 27, as priced |
+| upset study of the kit flops | rerun only when the kit or the bench changes | 0 | not built | 0 |
+| block | one block | 5 | not built | 5, as priced |
+| signoff run | drc, lvs, abutment, extraction, logic, arcs and the benches | about 20 | 3.3, without benches | about 20, as priced |
+| planted faults | five | 5 | not built | 5, as priced |
+| total | | about 112 | 53.9 | about 223 |
+
+The count of searches comes out as the plan has it. The delay transients number 2,842 rather than about 1,800, because each asynchronous arc is measured at both clock levels. What breaks the budget is the cost of each search. A search takes 6.6 transients against the plan's 4, because neighbouring points of a constraint table differ by 130 ps at the median and by up to 420 ps, and a transient takes 0.25 s against the 0.15 s that the plan's row implies, because a window must hold ramps of up to 4.2 ns. The delay tables cost 0.70 s a transient against 0.23 s, because their 10 ps print step runs over windows of up to 40 ns, which let the heaviest load settle before the energy is read. Nine cells at two corners would need about 223 CPU minutes, about 112 minutes on 2 cores, and the constraint tables alone, at 122 CPU minutes, would not fit in 60 minutes there. `release:ci:minutes` stays in `signoff/pending` with these figures.
+
 ## Kit-overlap check
 
 We add a flop to the library only where the kit does not already ship it, and `python -m sg13seq.kitcheck` holds us to that. It reads the kit's typical Liberty with the liberty-parser package and compares every cell of the proposed-cell table `sg13seq/cells.toml`, which lists the nine cells of the first release, with every kit cell. `make test` runs it before the build, and `make kitcheck` runs it alone.
@@ -128,10 +242,10 @@ Each proposed cell gets one line with its verdict and its nearest shipped flop, 
 
 Two commands do all of it, from the repository's root on a machine with the kit under `PDK_ROOT`:
 
-    make         # builds the library: a Python environment in .venv, the GDS in build/gds, CDL and LEF
-    make test    # runs the tests and the kit-overlap check, rebuilds everything, runs the sign-off and prints signoff/pending
+    make         # builds the library: a Python environment in .venv, the GDS in build/gds, CDL, LEF, Liberty and Verilog
+    make test    # runs the tests and the kit-overlap check, rebuilds and characterises everything, cross-checks it, runs the sign-off and prints signoff/pending
 
-`make` also copies the freshly built CDL, LEF and `tech/devices.toml` into the committed folders. `make cell CELL=sg13seq_dfsbp_1` rebuilds one cell's GDS, CDL and LEF. `.ci/run` is what CI runs.
+`make` also copies the freshly built CDL, LEF, Liberty, Verilog and `tech/devices.toml` into the committed folders. `make cell CELL=sg13seq_dfsbp_1` rebuilds one cell's GDS, CDL and LEF and nothing else. `make characterise` needs the extracted netlists that `make extract` writes. `.ci/run` is what CI runs, and it ends with the time of every stage.
 
 ## Sign-off
 
@@ -143,9 +257,9 @@ The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off
 
 | folder | contents |
 |---|---|
-| sg13seq/ | the package: rule table and template check, circuit descriptions, Euler search, layout (template, strips, placement, routing grid, negotiated and exact routing, finishing), CDL, LEF and GDS writers, the kit-overlap check and its table of proposed cells |
+| sg13seq/ | the package: rule table and template check, circuit descriptions, Euler search, layout (template, strips, placement, routing grid, negotiated and exact routing, finishing), CDL, LEF and GDS writers, the characteriser with its timing roles, Liberty and Verilog writers, cross-check and kit comparison, and the kit-overlap check with its table of proposed cells |
 | tech/ | rules.toml with the kit's rule names, measure_kit.py for the row template, mobility.sp and devices.toml for sizing |
-| cdl/, lef/ | committed views, generated |
+| cdl/, lef/, lib/, verilog/ | committed views, generated |
 | block/pin_access/ | the pin-access probe |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | pytest tests, with inputs in tests/cases/ |

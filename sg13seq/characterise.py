@@ -840,8 +840,9 @@ def energy(values, label, event, vdd, load):
     The load takes VDD times the charge that raised it, counted from the output's own swing
     over the window, so an edge that has not quite settled is not over-counted. Leakage over
     the window is left in, because the current still flowing at the end of a heavy-load event
-    is its charging tail and not leakage; a held flop's leakage over the longest window is
-    under 1 % of the smallest event."""
+    is its charging tail and not leakage. At the slow corner the leakage is 3.3 nW at most,
+    0.13 fJ over a 40 ns window, which is under 1 % of any clock or asynchronous event but
+    of the order of the smallest passive energies, those of a rising select pin."""
     supply = -vdd * values[(label, f"e{event}")] * 1e12
     charged = 0.0
     for tag in ("q", "n"):

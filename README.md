@@ -126,7 +126,7 @@ We use the kit's index grids and thresholds, so our tables and the kit's mean th
 | pin capacitance and passive energy | 7 slews | each input rises and falls where the outputs stay, the data pins at both clock levels |
 | leakage | every input vector with each stored value it allows | an operating point |
 
-A constraint is the offset at which clock-to-Q grows by 10 % over its value at the longest offset, or at which the wrong value is stored, whichever comes first. Where Q must stay still, as when E falls before the clock, the offset also fails when Q or Q_N leaves its rail by more than 10 % of VDD. A pulse width only has to leave the right value. Internal energy is the supply energy of an event less VDD times the charge that raised the loaded output, counted from that output's own swing in the window. Leakage over the window is left in, because at heavy loads the current still flowing at the end of the window is the output's charging tail. Some inner stack nodes of a held flop settle through leakage alone over microseconds, so each leakage state is an operating point seeded with every node voltage from a transient that loads the state.
+A constraint is the offset at which clock-to-Q grows by 10 % over its value at the longest offset, or at which the wrong value is stored, whichever comes first. Where Q must stay still, as when E falls before the clock, the offset also fails when Q or Q_N leaves its rail by more than 10 % of VDD. A pulse width only has to leave the right value. Internal energy is the supply energy of an event less VDD times the charge that raised the loaded output, counted from that output's own swing in the window. Leakage over the window is left in, because at heavy loads the current still flowing at the end of the window is the output's charging tail. That is under 1 % of every clock and asynchronous event, but it is of the order of the smallest passive energies, which are under 0.2 fJ for a rising E or SCE, so those entries are partly leakage. Some inner stack nodes of a held flop settle through leakage alone over microseconds, so each leakage state is an operating point seeded with every node voltage from a transient that loads the state.
 
 ### Searches
 

@@ -820,6 +820,8 @@ def worse(*tables):
     """Entry by entry, the larger of equally shaped tables."""
     first = tables[0]
     if isinstance(first, list):
+        if any(not isinstance(table, list) or len(table) != len(first) for table in tables):
+            raise CharacteriseError("tables of different shapes cannot be compared entry by entry")
         return [worse(*column) for column in zip(*tables)]
     return max(tables)
 
@@ -874,7 +876,7 @@ def assemble(plan, jobs, outcomes):
     for i in range(len(SLEWS)):
         for j, load in enumerate(LOADS):
             label = f"clk.{i}.{j}"
-            first, second, length1, length2 = job.times[label]
+            first, second = job.times[label][:2]
             rise = energy(values, label, 1, vdd, load)
             fall = energy(values, label, 2, vdd, load)
             for node, tag, up_event in (("Q", "q", 1), ("Q_N", "q_n", 2)):
@@ -903,11 +905,11 @@ def assemble(plan, jobs, outcomes):
                     found = []
                     for clock_level in (0, 1):
                         label = f"async.{i}.{j}.{clock_level}"
-                        at, _, length, _ = job.times[label]
+                        at = job.times[label][0]
                         # one of the two loaded outputs rises, whichever way the pin forces them
-                        found.append((*crossings(values, label, tag, 1, at, bool(value)),
-                                      energy(values, label, 1, vdd, load)))
-                    delay[i][j], slew[i][j], power[i][j] = (max(column) for column in zip(*found))
+                        found.append([*crossings(values, label, tag, 1, at, bool(value)),
+                                      energy(values, label, 1, vdd, load)])
+                    delay[i][j], slew[i][j], power[i][j] = worse(*found)
             kind = "preset" if value else "clear"
             sense = "negative_unate" if entry.active == 0 and value else "positive_unate"
             if entry.active == 1:
@@ -950,7 +952,7 @@ def assemble(plan, jobs, outcomes):
         rises, falls, charges = [], [], []
         for i in range(len(SLEWS)):
             point = f"{label}.{i}"
-            first, second, length1, length2, start = job.times[point]
+            start = job.times[point][4]
             up, down = (1, 2) if start == 0 else (2, 1)
             rises.append(energy(values, point, up, vdd, LOADS[0]))
             falls.append(energy(values, point, down, vdd, LOADS[0]))

@@ -4,6 +4,7 @@ import argparse
 import json
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 from . import characterise
@@ -208,10 +209,12 @@ def order(kind):
 
 
 def functions(cells_file):
-    import tomllib
-    with open(cells_file, "rb") as handle:
-        table = tomllib.load(handle)
-    return {name: {**entry["ff"], "outputs": entry["outputs"]} for name, entry in table.items()}
+    try:
+        with open(cells_file, "rb") as handle:
+            table = tomllib.load(handle)
+        return {name: {**entry["ff"], "outputs": entry["outputs"]} for name, entry in table.items()}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise LibertyError(f"the cell functions of {cells_file} cannot be read: {error}") from error
 
 
 def write(corner, results, lef_folder, cells_file, generator):

@@ -116,6 +116,19 @@ def test_worse_of_unequal_tables_both_orders():
     assert ch.worse(low, high) == ch.worse(high, low) == [[3.0, 5.0]]
 
 
+def test_slower_clock_level_is_kept_for_each_figure_in_both_orders():
+    # delay, slew and energy of an asynchronous arc with the clock low and high
+    low, high = [0.50, 0.20, 0.030], [0.55, 0.18, 0.031]
+    assert ch.worse(low, high) == ch.worse(high, low) == [0.55, 0.20, 0.031]
+
+
+def test_tables_of_different_shapes_fail():
+    with pytest.raises(ch.CharacteriseError, match="different shapes"):
+        ch.worse([[1.0, 2.0]], [[1.0]])
+    with pytest.raises(ch.CharacteriseError, match="different shapes"):
+        ch.worse([1.0, 2.0], 3.0)
+
+
 # Reading ngspice's output
 
 def test_parse_reads_values_and_count():
@@ -136,6 +149,10 @@ def test_parse_reads_values_and_count():
 def test_parse_refuses_missing_or_garbled_output(text, message):
     with pytest.raises(ch.CharacteriseError, match=message):
         ch.parse(text, "case")
+
+
+def test_inner_nets_are_the_device_and_capacitor_nets_that_are_not_ports():
+    assert ch.nets(NETLIST, "ideal_flop") == ["m", "s"]
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -249,6 +266,14 @@ def test_select_pin_is_searched_at_each_stored_level():
 def test_unknown_cell_fails():
     with pytest.raises(timing.TimingError, match="no cell nokit_dff"):
         timing.describe("nokit_dff")
+
+
+def test_clear_of_more_than_one_pin_fails(tmp_path):
+    table = tmp_path / "cells.toml"
+    table.write_text('[bad]\ninputs = ["CLK", "D", "R"]\n[bad.ff]\nclocked_on = "CLK"\nnext_state = "D"\n'
+                     'clear = "!R & D"\n')
+    with pytest.raises(timing.TimingError, match="clear must be one input"):
+        timing.describe("bad", table)
 
 
 def test_garbled_function_fails(tmp_path):

@@ -126,13 +126,13 @@ We use the kit's index grids and thresholds, so our tables and the kit's mean th
 | pin capacitance and passive energy | 7 slews | each input rises and falls where the outputs stay, the data pins at both clock levels |
 | leakage | every input vector with each stored value it allows | an operating point |
 
-A constraint is the offset at which clock-to-Q grows by 10 % over its value at the longest offset, or at which the wrong value is stored, whichever comes first. Where Q must stay still, as when E falls before the clock, the offset also fails when Q or Q_N leaves its rail by more than 10 % of VDD. A pulse width only has to leave the right value. Internal energy is the supply energy of an event less VDD times the charge that raised the loaded output, counted from that output's own swing in the window. Leakage over the window is left in, because at heavy loads the current still flowing at the end of the window is the output's charging tail. That is under 1 % of every clock and asynchronous event, but it is of the order of the smallest passive energies, which are under 0.2 fJ for a rising E or SCE, so those entries are partly leakage. Some inner stack nodes of a held flop settle through leakage alone over microseconds, so each leakage state is an operating point seeded with every node voltage from a transient that loads the state.
+A constraint is the offset at which clock-to-Q grows by 10 % over its value at the longest offset, or at which the wrong value is stored, whichever comes first. Where Q must stay still, as when E falls before the clock, the offset also fails when Q or Q_N leaves its rail by more than 10 % of VDD. A pulse width only has to leave the right value. Internal energy is the supply energy of an event less VDD times the charge that raised the loaded output, counted from that output's own swing in the window. Leakage over the window is left in, because at heavy loads the current still flowing at the end of the window is the output's charging tail. In the tables of the CI run of ae95665 that is under 1 % of every clock and asynchronous event, but it is of the order of the smallest passive energies, which are under 0.2 fJ for a rising E or SCE, so those entries are partly leakage. Some inner stack nodes of a held flop settle through leakage alone over microseconds, so each leakage state is an operating point seeded with every node voltage from a transient that loads the state.
 
 ### Searches
 
 All the searches of one table run in one ngspice process, with the search in its control loop, so the models load once. The deck's inputs are PWL sources whose every edge time, ramp and level is a parameter, and each step of a search sets them with `alterparam`, runs `tran` and judges the result in ngspice. A search starts from a guess taken from its neighbours on the grid (a plane through three of them inside the grid, a line along one slew on its edges) with a first step as large as that guess's likely error. It steps outwards, doubling the step, until it holds a passing and a failing offset, and then halves the bracket until it is no wider than 2 ps or 2 % of the value, whichever is larger. The table gets the passing end. A search that has not converged after 12 transients, or that reaches an end of its bracket without finding both outcomes, stops the characteriser with an error, as does any measurement that ngspice could not make.
 
-Every ngspice process runs single-threaded in its own folder under `build/characterise/runs`, and a pool of as many workers as the process may use cores runs them. ngspice holds its time step under the print step, which is 10 ps for delays and slews. A search, a passive energy or a leakage state reads only a pass, a level or a charge, so its print step is a 300th of its window. At the slowest input ramp a 33 ps slew read with a 67 ps step came out as 71 ps, which is why the delay tables keep 10 ps.
+Every ngspice process runs single-threaded in its own folder under `build/characterise/runs`, and a pool of as many workers as the process may use cores runs them. ngspice holds its time step under the print step, which is 10 ps for delays and slews. A search, a passive energy or a leakage state reads only a pass, a level or a charge, so its print step is a 300th of its window. In a trial on the extracted sg13seq_dfsbp_1 at the slowest input ramp and 1 fF, made on the characteriser before ae95665 with a script that we did not keep, a 33 ps slew read with a 67 ps step came out as 71 ps. That is why the delay tables keep 10 ps.
 
 ### Against the kit's flops
 
@@ -172,9 +172,9 @@ The nearest shipped flop of sg13seq_dfsbp_1 and sg13seq_edfrbp_1 is sg13g2_dfrbp
 
 `signoff run` simulates the tables again. In the CI run of ae95665, logic passed 25 of 25 items, liberty 41 of 41 and arcs 234 of 234, at both corners. The arcs check re-simulates one point of each delay and slew table, the setups, holds, recoveries, removals and pulse widths at one point, and the pin capacitance, leakage and energy within a factor of 1.35.
 
-`python -m sg13seq.crosscheck build/characterise` checks once more what `signoff` does not re-simulate, with decks and pass criteria written separately from the characteriser. Each setup, hold, recovery and removal at grid point (1, 1) and each pulse width at its second index must pass at its table value plus 5 ps or 5 %, whichever is larger, and fail at the value less the same margin, for a select pin at both stored levels. The internal energy of the clock-to-Q rising event is integrated again at two grid points and must agree within 10 %, and the step in supply energy from the lightest to the heaviest load must match ΔC·VDD² within 10 %. In the CI run of ae95665 all 48 rows agreed at the typical corner, and a run at the slow corner on the same tables, which CI does not make, agreed in all 48 rows as well. `make test` runs it at the typical corner.
+`python -m sg13seq.crosscheck build/characterise` checks once more what `signoff` does not re-simulate, with decks and pass criteria written separately from the characteriser. Each setup, hold, recovery and removal at grid point (1, 1) and each pulse width at its second index must pass at its table value plus 5 ps or 5 %, whichever is larger, and fail at the value less the same margin, for a select pin at both stored levels. The internal energy of the clock-to-Q rising event is integrated again at two grid points and must agree within 10 %, and the step in supply energy from the lightest to the heaviest load must match ΔC·VDD² within 10 %. In the CI run of ae95665 all 48 rows agreed at the typical corner. `python -m sg13seq.crosscheck --corner slow_1p08V_125C`, run once outside CI on tables characterised with the code of ae95665, agreed in all 48 rows as well. `make test` runs it at the typical corner.
 
-This cross-check found one fault before anything was committed. The PWL source clipped its last two edges as a pulse whenever they were closer than the ramp, so a searched edge that followed a spare edge by less than its own ramp started late and ran steep. By the cross-check's own estimate the tables were off by up to about 0.6 ns at the slowest data slews, and the arcs check had failed ten items. The source now clips only where the two ramps overlap, and `tests/test_characterise.py` holds a case of each.
+This cross-check found one fault before anything was committed. The PWL source clipped its last two edges as a pulse whenever they were closer than the ramp, so a searched edge that followed a spare edge by less than its own ramp started late and ran steep. A run of the cross-check on the characteriser before the fix, whose tables we did not keep, put the error at up to about 0.6 ns at the slowest data slews, and `signoff run --only logic,liberty,arcs` on those tables had failed ten arcs items. The source now clips only where the two ramps overlap, and `tests/test_characterise.py` holds a case of each.
 
 The searches themselves are tested on an ideal flop of switches, `tests/cases/characterise/ideal_flop.sp`. Its setup must come out as the hand calculation gives it, ln 16 master time constants, within 2 %. A search one transient past its limit must fail, a bracket with only passing or only failing offsets must fail, a glitch of 10.5 % of VDD below some offset and 9.5 % above it must put the constraint at that offset for either stored value, the worse of two stored levels must be taken whichever comes first, and a missing or garbled ngspice output must fail.
 
@@ -222,7 +222,7 @@ The plan prices the whole of CI for nine cells at two corners. The next table se
 | planted faults | five | 5 | not built | 5, as priced |
 | total | | about 112 | 53.9 | about 223 |
 
-The count of searches comes out as the plan has it. The delay transients number 2,842 rather than about 1,800, because each asynchronous arc is measured at both clock levels. What breaks the budget is the cost of each search. A search takes 6.6 transients against the plan's 4, because neighbouring points of a constraint table differ by 130 ps at the median and by up to 420 ps, and a transient takes 0.25 s against the 0.15 s that the plan's row implies, because a window must hold ramps of up to 4.2 ns. The delay tables cost 0.70 s a transient against 0.23 s, because their 10 ps print step runs over windows of up to 40 ns, which let the heaviest load settle before the energy is read. Nine cells at two corners would need about 223 CPU minutes, about 112 minutes on 2 cores, and the constraint tables alone, at 122 CPU minutes, would not fit in 60 minutes there. `release:ci:minutes` stays in `signoff/pending` with these figures.
+The count of searches comes out as the plan has it. The delay transients number 2,842 rather than about 1,800, because each asynchronous arc is measured at both clock levels. What breaks the budget is the cost of each search. A search takes 6.6 transients against the plan's 4, because neighbouring points of a constraint table differ by 130 ps at the median and by up to 420 ps in the CI run of ae95665, and a transient takes 0.25 s against the 0.15 s that the plan's row implies, because a window must hold ramps of up to 4.2 ns. The delay tables cost 0.70 s a transient against 0.23 s, because their 10 ps print step runs over windows of up to 40 ns, which let the heaviest load settle before the energy is read. Nine cells at two corners would need about 223 CPU minutes, about 112 minutes on 2 cores, and the constraint tables alone, at 122 CPU minutes, would not fit in 60 minutes there. `release:ci:minutes` stays in `signoff/pending` with these figures.
 
 ## Kit-overlap check
 

@@ -12,7 +12,7 @@ export PDK := ihp-sg13g2
 # Each stage prints its wall time and the CPU time of everything that it ran.
 STAGE = /usr/bin/time -f "stage $(1): %e s wall, %U s user, %S s system" sh -c '$(2)'
 
-.PHONY: all cell views devices test pytest kitcheck build-all extract characterise crosscheck signoff pending clean
+.PHONY: all cell views devices test pytest kitcheck build-all neighbours extract characterise crosscheck signoff pending clean
 
 all: build-all extract characterise views
 
@@ -24,6 +24,10 @@ $(PYTHON): pyproject.toml
 
 build-all: $(PYTHON)
 	@$(call STAGE,generation,$(PYTHON) tech/measure_devices.py build/tech/devices.toml && $(PYTHON) -m sg13seq all)
+
+# our NWell against the N-type Activ of every kit row cell, and the abutment neighbours
+neighbours: $(PYTHON)
+	@$(call STAGE,neighbours,$(PYTHON) -m sg13seq.neighbours $(CELLS:%=build/gds/%.gds))
 
 extract:
 	@$(call STAGE,extraction,signoff extract signoff/sg13seq.toml)
@@ -68,7 +72,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: pytest kitcheck build-all extract characterise crosscheck signoff
+test: pytest kitcheck build-all neighbours extract characterise crosscheck signoff
 
 clean:
 	rm -rf build

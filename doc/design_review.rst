@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table carries the sixteen findings of *Design review of the sg13seq plan*, the nine of its first round and the seven of its second round (numbers 1 to 16), one row each. Two more cases found on a second reading of *sg13seq architecture* are rows R1 and R2, and the three cases of the first generated cell that led to the new layout engine are rows E1 to E3. Each row says in short how the plan failed, how much harm that would have done, what we changed and what covers it. A cover is a run, named by its command, a test, or a row of the project's pending list (``signoff/pending``) that stands until that run exists and passes. The layout engine and the three central cells, sg13seq_dfsbp_1, sg13seq_edfrbp_1 and sg13seq_sdfsbp_1, are built and characterised at both corners. The drawn checks of ``signoff`` and its logic, liberty and arcs checks pass on all three, and they cover rows E1 and E2 in part and rows 1, 3 and 8. Every cover of the upset study and the block is still a pending row.
+This table carries the sixteen findings of *Design review of the sg13seq plan*, the nine of its first round and the seven of its second round (numbers 1 to 16), one row each. Two more cases found on a second reading of *sg13seq architecture* are rows R1 and R2, the three cases of the first generated cell that led to the new layout engine are rows E1 to E3, and the NWell edge that a routed block found at our cells' sides is row E4. Each row says in short how the plan failed, how much harm that would have done, what we changed and what covers it. A cover is a run, named by its command, a test, or a row of the project's pending list (``signoff/pending``) that stands until that run exists and passes. The layout engine and the three central cells, sg13seq_dfsbp_1, sg13seq_edfrbp_1 and sg13seq_sdfsbp_1, are built and characterised at both corners. The drawn checks of ``signoff`` and its logic, liberty and arcs checks pass on all three, and they cover rows E1 and E2 in part and rows 1, 3 and 8. Every cover of the upset study and the block is still a pending row.
 
 We rate a case high when it would lose a cell or a view or let a check pass on a wrong cell, medium when a run would fail or stall where it should pass, and low when only the bookkeeping would be wrong.
 
@@ -141,3 +141,9 @@ We rate a case high when it would lose a cell or a view or let a check pass on a
      - high
      - Folding as in row 12, with strips as tall as the kit's widest fingers.
      - ``tests/test_place.py``, ``tests/test_device.py``
+   * - E4
+     - NWell edge at the sides
+     - The template took its NWell edge, 1.74 µm, from the lowest edge of sg13g2_dfrbp_1, which that flop draws only inside the cell. Every row cell of the kit crosses its sides at 1.75 µm. A block placed and routed with our cells beside kit logic failed the kit's DRC 23 times on NW.d, where our overhang came within 0.300 µm of the N-type Activ of sg13g2_a21o_1, sg13g2_a21oi_1 and sg13g2_xnor2_1, and once on NW.b, a 10 nm notch over an sg13g2_fill_2 between two of our cells. The abutment check did not see it, because its three default neighbours keep their N-type Activ further down.
+     - high
+     - The side edge and the overhang are measured on all 84 row cells of the kit, which must share one edge, and our NWell keeps that edge across the cell. The abutment check's neighbours are the fillers and the kit cells whose N-type Activ or NWell comes nearest a side, as many as its junction limit allows.
+     - ``tests/test_neighbours.py`` and ``tests/test_measure_kit.py``; ``signoff run`` (abutment with the 39 kit cells that ``python -m sg13seq.neighbours`` chooses, and drc)

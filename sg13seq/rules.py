@@ -43,6 +43,10 @@ REQUIRED_TEMPLATE = (
 )
 
 
+# a template entry measured on the kit's row cells as a set names no one cell
+ROW_CELLS = "every row cell"
+
+
 class RulesError(Exception):
     pass
 
@@ -177,10 +181,11 @@ def load(path=RULES_FILE):
         if not isinstance(entry, dict) or "value" not in entry:
             raise RulesError(f"template value {name!r} is garbled; {{ value, cell }} is expected")
         cell = entry.get("cell")
-        if not isinstance(cell, str) or not cell.startswith("sg13g2_"):
+        row = entry.get("cells") == ROW_CELLS and isinstance(entry.get("count"), int)
+        if not row and (not isinstance(cell, str) or not cell.startswith("sg13g2_")):
             raise RulesError(f"template value {name!r} names no kit cell that it was measured on")
         template[name] = _number(name, entry["value"])
-        template_cells[name] = cell
+        template_cells[name] = ROW_CELLS if row else cell
     for name in REQUIRED_TEMPLATE:
         if name not in template:
             raise RulesError(f"template value {name!r} is missing from {path}")

@@ -28,10 +28,9 @@ def main(argv=None):
         print(f"measure_kit: {error}", file=sys.stderr)
         return 1
 
-    for key, (value, reason) in results.items():
-        if reason is None:
-            cell = data["template"][key]["cell"]
-            print(f'{key} = {{ value = {value:g}, cell = "{cell}" }}')
+    for key, measured in results.items():
+        if measured.reason is None:
+            print(f"{key} = {{ value = {measured.value:g}, {measured.source} }}")
 
     problems = kitcell.template_problems(data, results, compare=args.check)
     for problem in problems:

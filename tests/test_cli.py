@@ -57,7 +57,7 @@ def test_template_disagreement_stops(tmp_path, command):
     table.write_text(text)
 
     assert_stopped(run("--rules", str(table), *command),
-                   r"does not match the kit, nwell_bottom: the table has 1\.9, sg13g2_dfrbp_1 measures 1\.74")
+                   r"does not match the kit, nwell_bottom: the table has 1\.9, every row cell measures 1\.75")
 
 
 def test_rule_value_off_deck_stops():

@@ -6,11 +6,10 @@ import sys
 import tomllib
 from pathlib import Path
 
-import gdstk
 import klayout.db as db
 import pytest
 
-from sg13seq import kitcell
+from sg13seq import kitcell, rules
 from sg13seq.rules import RulesError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -172,9 +171,7 @@ EXPECTED = {
     "rail_width": 0.44,
     "tap_activ_half": 0.15,
     "psd_tap_half": 0.18,
-    "nwell_bottom": 1.7,
     "nwell_above_top": 0.42,
-    "nwell_past_side": 0.24,
     "psd_region_bottom": 1.6,
     "psd_region_top": 3.5,
     "psd_past_side": 0.12,
@@ -259,19 +256,6 @@ def test_cell_without_poly_fails(tmp_path):
         kitcell.measure_cell(gds, "tiny_1")
 
 
-# Independent reading
-
-def test_nwell_bottom_matches_gdstk(kit_files):
-    gds, _ = kit_files
-    library = gdstk.read_gds(str(gds))
-    cell = next(cell for cell in library.cells if cell.name == FLOP)
-    polygons = cell.get_polygons(layer=31, datatype=0)
-    assert polygons, f"{FLOP} has no NWell in {gds}"
-    lowest = min(polygon.bounding_box()[0][1] for polygon in polygons)
-
-    assert kitcell.measure_cell(gds, FLOP)["nwell_bottom"] == pytest.approx(lowest, abs=1e-6)
-
-
 # Template check of the generator
 
 def test_check_template_passes_on_table():
@@ -284,7 +268,23 @@ def test_check_template_names_changed_value(tmp_path):
     problems = kitcell.check_template(table)
 
     assert len(problems) == 1, problems
-    assert problems[0].startswith("nwell_bottom: the table has 1.9, sg13g2_dfrbp_1 measures 1.74")
+    assert problems[0].startswith("nwell_bottom: the table has 1.9, every row cell measures 1.75")
+
+
+@pytest.mark.parametrize("count", [83, 85])
+def test_check_template_names_other_count(tmp_path, count):
+    table = rewrite(tmp_path / "rules.toml", r"^(nwell_past_side = .*count = )84", rf"\g<1>{count}")
+
+    problems = kitcell.check_template(table)
+
+    assert problems == [f"nwell_past_side: the table counts {count} row cells, the kit has 84"]
+
+
+def test_row_entry_without_count_fails_to_load(tmp_path):
+    table = rewrite(tmp_path / "rules.toml", r"^(nwell_past_side = .*), count = 84", r"\g<1>")
+
+    with pytest.raises(RulesError, match="'nwell_past_side' names no kit cell"):
+        rules.load(table)
 
 
 def test_check_template_unknown_kit_raises(tmp_path):

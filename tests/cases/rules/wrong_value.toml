@@ -88,9 +88,9 @@ kit = "ihp-sg13g2"
 cell_height = { value = 3.78, cell = "sg13g2_dfrbp_1" }
 site_width = { value = 0.48, cell = "sg13g2_dfrbp_1" }
 rail_width = { value = 0.44, cell = "sg13g2_dfrbp_1" }
-nwell_bottom = { value = 1.74, cell = "sg13g2_dfrbp_1" }
+nwell_bottom = { value = 1.75, cells = "every row cell", count = 84 }
 nwell_above_top = { value = 0.39, cell = "sg13g2_dfrbp_1" }
-nwell_past_side = { value = 0.24, cell = "sg13g2_dfrbp_1" }
+nwell_past_side = { value = 0.24, cells = "every row cell", count = 84 }
 psd_tap_half = { value = 0.18, cell = "sg13g2_dfrbp_1" }
 psd_region_bottom = { value = 1.66, cell = "sg13g2_dfrbp_1" }
 psd_region_top = { value = 3.6, cell = "sg13g2_dfrbp_1" }

@@ -71,6 +71,38 @@ The router works on a grid with a column at every gate and every contacted diffu
 
 Pins are Metal1 pads at least as large as the block's Via1 landing (0.29 µm wide and two rows tall), with the whole Metal1 of the net as the LEF port.
 
+### Sides
+
+A row cell meets whatever the placer puts beside it, so the NWell edge at our sides comes from every row cell of the kit, not from one flop. All 84 row cells of sg13g2_stdcell start their NWell at 1.75 µm where it crosses a side, and it reaches 0.24 to 0.30 µm past the side. `tech/measure_kit.py` measures both on the whole set, fails when the sides do not share one edge, and keeps 1.75 µm and the least reach, 0.24 µm, in the rule table with the count of cells. Our NWell is one rectangle at that height across the whole cell.
+
+Twelve kit cells, most of them flops and latches, lower the edge inside the cell, down to 1.595 µm in sg13g2_dlhq_1. No flop does so nearer a side than 0.87 µm (sg13g2_dfrbpq_2), and no cell nearer than 0.74 µm (sg13g2_mux4_1). Our cells have no need to. The lowest P+ Activ of our cells is at 2.225 µm, so the NWell at 1.75 µm encloses it by 0.475 µm against NW.c's 0.31 µm.
+
+The template used to take 1.74 µm, the lowest edge of sg13g2_dfrbp_1, which that cell has only inside. Beside a kit cell whose N-type Activ stops exactly NW.d (0.31 µm) below the shared edge, such as sg13g2_a21o_1, our overhang then came 10 nm too near, and between two of our cells an sg13g2_fill_2 was left with a 10 nm notch, which NW.b forbids.
+
+### Neighbours in the abutment check
+
+`signoff`'s abutment check pairs our cells with three kit cells unless `[library] abuts` names others. We name the kit cells that come nearest to a side, found by
+
+    .venv/bin/python -m sg13seq.neighbours [build/gds/CELL.gds ...]
+
+It places a neighbour that draws only our template's NWell against both sides of every kit row cell and measures how near each cell's N-type Activ comes to it. It also reads how far each cell's own NWell reaches past a side. The fillers sg13g2_fill_1 and sg13g2_fill_2 come first, then the cells whose NWell reaches further than ours (sg13g2_dlhq_1 and sg13g2_slgcp_1 at 0.30 µm, sg13g2_o21ai_1 at 0.29 µm, sg13g2_nor2b_1 and sg13g2_nor2b_2 at 0.27 µm), then the cells in order of their N-type Activ's distance. The list stops where the check's limit of 500 junctions would be passed. The check pairs n cells of ours in 2n² + n junctions among themselves and in 4n with each kit cell, so three cells leave room for 39 kit cells and 489 junctions. A test keeps `[library] abuts` equal to the command's choice.
+
+| kit cells in the list | chosen for | N-type Activ to our NWell |
+|---|---|---|
+| sg13g2_fill_1, sg13g2_fill_2 | fillers | 0.720 µm |
+| sg13g2_dlhq_1, sg13g2_slgcp_1 | NWell 0.30 µm past a side | 0.439 and 0.420 µm |
+| sg13g2_o21ai_1 | NWell 0.29 µm past a side | 0.460 µm |
+| sg13g2_nor2b_1, sg13g2_nor2b_2 | NWell 0.27 µm past a side | 0.420 and 0.310 µm |
+| sg13g2_a21o_1, sg13g2_a21o_2, sg13g2_a21oi_2, sg13g2_a221oi_1, sg13g2_and2_1, sg13g2_and2_2, sg13g2_and3_2, sg13g2_nor3_2, sg13g2_nor4_2 | N-type Activ | 0.310 µm |
+| sg13g2_a21oi_1, sg13g2_xnor2_1 | N-type Activ | 0.311 and 0.314 µm |
+| sg13g2_and3_1, sg13g2_xor2_1, sg13g2_mux4_1, sg13g2_nor3_1, sg13g2_dlhr_1, sg13g2_dllrq_1, sg13g2_ebufn_8, sg13g2_tielo | N-type Activ | 0.340 to 0.394 µm |
+| sg13g2_nand3_1, sg13g2_nand4_1, sg13g2_nand3b_1 | N-type Activ | 0.400 to 0.403 µm |
+| sg13g2_and4_2, sg13g2_buf_16, sg13g2_buf_2, sg13g2_buf_4, sg13g2_buf_8, sg13g2_dlhrq_1, sg13g2_dlygate4sd1_1, sg13g2_dlygate4sd2_1, sg13g2_einvn_4, sg13g2_inv_8 | N-type Activ | 0.420 µm |
+
+The 45 row cells left out all keep their N-type Activ 0.420 µm or more from our NWell, and their NWell reaches 0.24 µm past a side, as ours does. As the library grows the list shortens: nine cells leave room for nine kit cells.
+
+Given our GDS, the command also measures each of our cells against every one of the 84 kit row cells in all four ways of abutting. For all three cells the nearest kit N-type Activ is that of sg13g2_a21o_1 at its right side, 0.310 µm from our NWell, against NW.d's 0.31 µm, and the nearest kit NWell, also sg13g2_a21o_1's, is 0.400 µm from our N-type Activ.
+
 ## Figures
 
 | figure | sg13seq_dfsbp_1 | sg13seq_edfrbp_1 | sg13seq_sdfsbp_1 | sg13g2_dfrbp_1 | sg13g2_sdfrbp_1 |
@@ -257,7 +289,7 @@ The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off
 
 | folder | contents |
 |---|---|
-| sg13seq/ | the package: rule table and template check, circuit descriptions, Euler search, layout (template, strips, placement, routing grid, negotiated and exact routing, finishing), CDL, LEF and GDS writers, the characteriser with its timing roles, Liberty and Verilog writers, cross-check and kit comparison, and the kit-overlap check with its table of proposed cells |
+| sg13seq/ | the package: rule table and template check, circuit descriptions, Euler search, layout (template, strips, placement, routing grid, negotiated and exact routing, finishing), CDL, LEF and GDS writers, the characteriser with its timing roles, Liberty and Verilog writers, cross-check and kit comparison, the kit-overlap check with its table of proposed cells, and the side measurement that chooses the abutment check's neighbours |
 | tech/ | rules.toml with the kit's rule names, measure_kit.py for the row template, mobility.sp and devices.toml for sizing |
 | cdl/, lef/, lib/, verilog/ | committed views, generated |
 | block/pin_access/ | the pin-access probe |

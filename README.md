@@ -73,11 +73,11 @@ Pins are Metal1 pads at least as large as the block's Via1 landing (0.29 µm wid
 
 ### Sides
 
-A row cell meets whatever the placer puts beside it, so the NWell edge at our sides comes from every row cell of the kit, not from one flop. All 84 row cells of sg13g2_stdcell start their NWell at 1.75 µm where it crosses a side, and it reaches 0.24 to 0.30 µm past the side. `tech/measure_kit.py` measures both on the whole set, fails when the sides do not share one edge, and keeps 1.75 µm and the least reach, 0.24 µm, in the rule table with the count of cells. Our NWell is one rectangle at that height across the whole cell.
+A row cell meets whatever the placer puts beside it, so the NWell edge at our sides comes from every row cell of the kit, not from one flop. All 84 row cells of sg13g2_stdcell start their NWell at 1.75 µm where it crosses a side, and it reaches 0.24 to 0.30 µm past the side. `tech/measure_kit.py` measures both on the whole set, fails when the sides do not share one edge, and keeps 1.75 µm and the least reach, 0.24 µm, in the rule table with the count of cells. Our NWell is one rectangle at that height across the whole cell. The figures in this section are those that `tech/measure_kit.py --check` and `make neighbours` printed on commit 8fb60bd.
 
-Twelve kit cells, most of them flops and latches, lower the edge inside the cell, down to 1.595 µm in sg13g2_dlhq_1. No flop does so nearer a side than 0.87 µm (sg13g2_dfrbpq_2), and no cell nearer than 0.74 µm (sg13g2_mux4_1). Our cells have no need to. The lowest P+ Activ of our cells is at 2.225 µm, so the NWell at 1.75 µm encloses it by 0.475 µm against NW.c's 0.31 µm.
+Twelve kit cells, most of them flops and latches, lower the edge inside the cell, down to 1.595 µm in sg13g2_dlhq_1. No flop does so nearer a side than 0.87 µm (sg13g2_dfrbpq_2), and no cell nearer than 0.74 µm (sg13g2_mux4_1). Our cells have no need to, because their P strip starts more than NW.c's 0.31 µm above 1.75 µm, and drc passed on all three in the CI run of 8fb60bd.
 
-The template used to take 1.74 µm, the lowest edge of sg13g2_dfrbp_1, which that cell has only inside. Beside a kit cell whose N-type Activ stops exactly NW.d (0.31 µm) below the shared edge, such as sg13g2_a21o_1, our overhang then came 10 nm too near, and between two of our cells an sg13g2_fill_2 was left with a 10 nm notch, which NW.b forbids.
+The template used to take 1.74 µm, the lowest edge of sg13g2_dfrbp_1, which that cell has only inside. Beside a kit cell whose N-type Activ stops exactly NW.d (0.31 µm) below the shared edge, such as sg13g2_a21o_1, our overhang then came 10 nm too near, and between two of our cells an sg13g2_fill_2 was left with a 10 nm notch, which NW.b forbids. `signoff run --only abutment` with a first version of the neighbour list below (sg13g2_inv_4 in place of sg13g2_inv_8), on the cells as generated at commit 31e74f0, found NW.d 402 times and NW.b 13 times. With the edge at 1.75 µm, the whole `signoff run` in `.ci/run` on a clean clone of 8fb60bd passed abutment on 489 junctions in 27 rows, and drc.
 
 ### Neighbours in the abutment check
 
@@ -85,7 +85,7 @@ The template used to take 1.74 µm, the lowest edge of sg13g2_dfrbp_1, which tha
 
     .venv/bin/python -m sg13seq.neighbours [build/gds/CELL.gds ...]
 
-It places a neighbour that draws only our template's NWell against both sides of every kit row cell and measures how near each cell's N-type Activ comes to it. It also reads how far each cell's own NWell reaches past a side. The fillers sg13g2_fill_1 and sg13g2_fill_2 come first, then the cells whose NWell reaches further than ours (sg13g2_dlhq_1 and sg13g2_slgcp_1 at 0.30 µm, sg13g2_o21ai_1 at 0.29 µm, sg13g2_nor2b_1 and sg13g2_nor2b_2 at 0.27 µm), then the cells in order of their N-type Activ's distance. The list stops where the check's limit of 500 junctions would be passed. The check pairs n cells of ours in 2n² + n junctions among themselves and in 4n with each kit cell, so three cells leave room for 39 kit cells and 489 junctions. A test keeps `[library] abuts` equal to the command's choice.
+It places a neighbour that draws only our template's NWell against both sides of every kit row cell and measures how near each cell's N-type Activ comes to it. It also reads how far each cell's own NWell reaches past a side. The fillers sg13g2_fill_1 and sg13g2_fill_2 come first, then the cells whose NWell reaches further than ours (sg13g2_dlhq_1 and sg13g2_slgcp_1 at 0.30 µm, sg13g2_o21ai_1 at 0.29 µm, sg13g2_nor2b_1 and sg13g2_nor2b_2 at 0.27 µm), then the cells in order of their N-type Activ's distance. The list stops where the check's limit of 500 junctions would be passed. The check pairs n cells of ours in 2n² + n junctions among themselves and in 4n with each kit cell, which fits the 57 and 489 junctions that it reported for our three cells with 3 and with 39 kit cells, so three cells leave room for 39 kit cells. A test keeps `[library] abuts` equal to the command's choice.
 
 | kit cells in the list | chosen for | N-type Activ to our NWell |
 |---|---|---|

@@ -25,8 +25,8 @@ FILLERS = ("sg13g2_fill_1", "sg13g2_fill_2")
 
 # The abutment check of signoff allows 500 junctions in a run that is not a release. It
 # pairs n cells of ours with each other in 2 n^2 + n junctions and with each kit cell in
-# 4 n more, which is the 57 that it printed for three cells and its three default
-# neighbours.
+# 4 n more, which gives the 57 and 489 that it printed for three cells with 3 and with
+# 39 kit cells.
 JUNCTION_LIMIT = 500
 
 # Shapes are cut to a window around the junction before the distance is taken. That is

@@ -220,9 +220,10 @@ def test_nearest_of_nothing_fails():
 
 # Choosing the neighbours
 
-def test_junctions_of_default_neighbours():
-    # signoff printed 57 side-by-side junctions for our three cells and its three kit cells
-    assert neighbours.junctions(3, 3) == 57
+@pytest.mark.parametrize("kit, printed", [(3, 57), (39, 489)])
+def test_junctions_as_signoff_printed(kit, printed):
+    # side-by-side junctions that signoff printed for our three cells
+    assert neighbours.junctions(3, kit) == printed
 
 
 @pytest.mark.parametrize("own, budget", [(1, 124), (3, 39), (9, 9)])

@@ -143,7 +143,7 @@ We rate a case high when it would lose a cell or a view or let a check pass on a
      - ``tests/test_place.py``, ``tests/test_device.py``
    * - E4
      - NWell edge at the sides
-     - The template took its NWell edge, 1.74 µm, from the lowest edge of sg13g2_dfrbp_1, which that flop draws only inside the cell. Every row cell of the kit crosses its sides at 1.75 µm. A block placed and routed with our cells beside kit logic failed the kit's DRC 23 times on NW.d, where our overhang came within 0.300 µm of the N-type Activ of sg13g2_a21o_1, sg13g2_a21oi_1 and sg13g2_xnor2_1, and once on NW.b, a 10 nm notch over an sg13g2_fill_2 between two of our cells. The abutment check did not see it, because its three default neighbours keep their N-type Activ further down.
+     - The template took its NWell edge, 1.74 µm, from the lowest edge of sg13g2_dfrbp_1, which that flop draws only inside the cell. Every row cell of the kit crosses its sides at 1.75 µm. A block placed and routed by OpenROAD-flow-scripts with the cells of commit 31e74f0 beside kit logic, whose scripts are not in the repository, failed the kit's DRC 23 times on NW.d, where our overhang came within 0.300 µm of the N-type Activ of sg13g2_a21o_1, sg13g2_a21oi_1 and sg13g2_xnor2_1, and once on NW.b, a 10 nm notch over an sg13g2_fill_2 between two of our cells. The abutment check did not see it, because its three default neighbours keep their N-type Activ further down.
      - high
      - The side edge and the overhang are measured on all 84 row cells of the kit, which must share one edge, and our NWell keeps that edge across the cell. The abutment check's neighbours are the fillers and the kit cells whose N-type Activ or NWell comes nearest a side, as many as its junction limit allows.
      - ``tests/test_neighbours.py`` and ``tests/test_measure_kit.py``; ``signoff run`` (abutment with the 39 kit cells that ``python -m sg13seq.neighbours`` chooses, and drc)

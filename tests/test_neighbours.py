@@ -197,6 +197,17 @@ def test_mirrored_side_is_found(kit_first):
     assert by_side["right"] == {None}
 
 
+@pytest.mark.parametrize("gap, expected", [(neighbours.FAR - 5, neighbours.FAR - 5), (neighbours.FAR + 5, None)])
+def test_distance_just_inside_and_past_far(gap, expected):
+    # Activ running out to the side, its top gap below the overhang
+    kit = profile_of("kit_1", WIDTH, [(-240, 1750, WIDTH + 240, TOP)], [(1800, 200, WIDTH, 1750 - gap)])
+
+    found = neighbours.nearest([facing for facing in neighbours.both_ways(template(), kit)
+                                if facing.activ == "kit_1"])
+
+    assert found.distance == (None if expected is None else pytest.approx(expected))
+
+
 def test_far_activ_is_none():
     kit = profile_of("kit_1", WIDTH, [(-240, 1750, WIDTH + 240, TOP)], [(1000, 200, 1400, 400)])
     distances = {facing.distance for facing in neighbours.both_ways(template(), kit)}

@@ -87,6 +87,8 @@ The template used to take 1.74 µm, the lowest edge of sg13g2_dfrbp_1, which tha
 
 It places a neighbour that draws only our template's NWell against both sides of every kit row cell and measures how near each cell's N-type Activ comes to it. It also reads how far each cell's own NWell reaches past a side. The fillers sg13g2_fill_1 and sg13g2_fill_2 come first, then the cells whose NWell reaches further than ours (sg13g2_dlhq_1 and sg13g2_slgcp_1 at 0.30 µm, sg13g2_o21ai_1 at 0.29 µm, sg13g2_nor2b_1 and sg13g2_nor2b_2 at 0.27 µm), then the cells in order of their N-type Activ's distance. The list stops where the check's limit of 500 junctions would be passed. The check pairs n cells of ours in 2n² + n junctions among themselves and in 4n with each kit cell, which fits the 57 and 489 junctions that it reported for our three cells with 3 and with 39 kit cells, so three cells leave room for 39 kit cells. A test keeps `[library] abuts` equal to the command's choice. The wider set costs time. `taskset -c 0,1 signoff run signoff/sg13seq.toml --only abutment` took 138 s of wall time and 3.0 CPU-minutes on commit f04ecdf, where the three default neighbours had taken 24 s and 0.75 CPU-minutes on all 8 cores at 31e74f0.
 
+The list and its distances below are those that `make neighbours` printed on commit 8fb60bd.
+
 | kit cells in the list | chosen for | N-type Activ to our NWell |
 |---|---|---|
 | sg13g2_fill_1, sg13g2_fill_2 | fillers | 0.720 µm |

@@ -7,12 +7,15 @@ CELLS := sg13seq_dfsbp_1 sg13seq_edfrbp_1 sg13seq_sdfsbp_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 TYPICAL := typ_1p20V_25C
 CELL ?= sg13seq_dfsbp_1
+BLOCK_WORK := build/block
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/scan_chain/base
+SWAP_PATCH := tests/cases/scan_chain/swap_two_links.patch
 export PDK := ihp-sg13g2
 
 # Each stage prints its wall time and the CPU time of everything that it ran.
 STAGE = /usr/bin/time -f "stage $(1): %e s wall, %U s user, %S s system" sh -c '$(2)'
 
-.PHONY: all cell views devices test pytest kitcheck build-all neighbours extract characterise crosscheck signoff pending clean
+.PHONY: all cell views devices test pytest kitcheck build-all neighbours extract characterise crosscheck block block-report block-bench signoff pending clean
 
 all: build-all extract characterise views
 
@@ -41,6 +44,26 @@ characterise: $(PYTHON)
 # one point of every figure that signoff does not simulate, again in plain decks
 crosscheck: $(PYTHON)
 	@$(call STAGE,cross-check,$(PYTHON) -m sg13seq.crosscheck build/characterise --corner $(TYPICAL))
+
+# the scan chain block through OpenROAD-flow-scripts, always from an empty work folder
+block:
+	@$(call STAGE,block,test -n "$$FLOW_HOME" || { echo "FLOW_HOME is not set" >&2; exit 2; }; \
+	    rm -rf $(BLOCK_WORK) && mkdir -p $(BLOCK_WORK) \
+	    && $(MAKE) --no-print-directory -f $$FLOW_HOME/Makefile DESIGN_CONFIG=$(CURDIR)/block/scan_chain/config.mk \
+	        WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$$(nproc) > $(BLOCK_WORK)/flow.log 2>&1; \
+	    status=$$?; tac $(BLOCK_WORK)/flow.log | awk "/^Log  *Elapsed/ {print; exit} {print}" | tac; \
+	    test $$status -eq 0 || { tail -40 $(BLOCK_WORK)/flow.log; exit 1; })
+
+# the block's figures: flow metrics, slack at each corner and the count of our cells
+block-report: $(PYTHON)
+	@$(call STAGE,block report,RESULTS=$(CURDIR)/$(BLOCK_RESULTS) REPOSITORY=$(CURDIR) PLATFORM_DIR=$$FLOW_HOME/platforms/ihp-sg13g2 \
+	    openroad -exit -no_init -threads 1 block/scan_chain/slack.tcl > $(BLOCK_WORK)/slack.txt 2>&1 \
+	    && $(PYTHON) -m sg13seq.blockreport $(BLOCK_WORK))
+
+# the shift and count bench on the routed netlist, and on a copy with two scan links swapped
+block-bench: $(PYTHON)
+	@$(call STAGE,block bench,$(PYTHON) -m sg13seq.scanbench $(BLOCK_RESULTS)/6_final.v \
+	    && $(PYTHON) -m sg13seq.scanbench --planted $(SWAP_PATCH) $(BLOCK_RESULTS)/6_final.v)
 
 cell: $(PYTHON)
 	$(PYTHON) -m sg13seq cell $(CELL)
@@ -72,7 +95,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: pytest kitcheck build-all neighbours extract characterise crosscheck signoff
+test: pytest kitcheck build-all neighbours extract characterise crosscheck block block-report block-bench signoff
 
 clean:
 	rm -rf build

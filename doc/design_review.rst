@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table carries the sixteen findings of *Design review of the sg13seq plan*, the nine of its first round and the seven of its second round (numbers 1 to 16), one row each. Two more cases found on a second reading of *sg13seq architecture* are rows R1 and R2, the three cases of the first generated cell that led to the new layout engine are rows E1 to E3, and the NWell edge that a routed block found at our cells' sides is row E4. Each row says in short how the plan failed, how much harm that would have done, what we changed and what covers it. A cover is a run, named by its command, a test, or a row of the project's pending list (``signoff/pending``) that stands until that run exists and passes. The layout engine and the three central cells, sg13seq_dfsbp_1, sg13seq_edfrbp_1 and sg13seq_sdfsbp_1, are built and characterised at both corners. The drawn checks of ``signoff`` and its logic, liberty and arcs checks pass on all three, and they cover rows E1 and E2 in part and rows 1, 3 and 8. Every cover of the upset study and the block is still a pending row.
+This table carries the sixteen findings of *Design review of the sg13seq plan*, the nine of its first round and the seven of its second round (numbers 1 to 16), one row each. Two more cases found on a second reading of *sg13seq architecture* are rows R1 and R2, the three cases of the first generated cell that led to the new layout engine are rows E1 to E3, the NWell edge that a routed block found at our cells' sides is row E4, and the pin ports that the scan chain block found too near a side are row E5. Each row says in short how the plan failed, how much harm that would have done, what we changed and what covers it. A cover is a run, named by its command, a test, or a row of the project's pending list (``signoff/pending``) that stands until that run exists and passes. The layout engine and the three central cells, sg13seq_dfsbp_1, sg13seq_edfrbp_1 and sg13seq_sdfsbp_1, are built and characterised at both corners. The drawn checks of ``signoff`` and its logic, liberty and arcs checks pass on all three, and they cover rows E1 and E2 in part and rows 1, 3 and 8. The scan chain block is placed and routed in ``make test``, and every cover of the upset study is still a pending row.
 
 We rate a case high when it would lose a cell or a view or let a check pass on a wrong cell, medium when a run would fail or stall where it should pass, and low when only the bookkeeping would be wrong.
 
@@ -109,13 +109,13 @@ We rate a case high when it would lose a cell or a view or let a check pass on a
      - The routed block after characterisation
      - The requirements put the central cells and the routed block first in CI, while the plan placed the block after characterisation (*Design review of the sg13seq plan*, finding 14).
      - low
-     - None to the order, with the reason stated. OpenROAD-flow-scripts needs Liberty for every cell. Until the block exists, the pin-access probe stands in.
-     - ``sg13seq:routed``, and the pin-access probe (``block/pin_access/run.sh SCRATCH CELL``) for each drawn cell, whose results are in the README
+     - None to the order, with the reason stated. OpenROAD-flow-scripts needs Liberty for every cell, so the block came after the three central cells were characterised. It now runs in ``make test`` on every landing.
+     - ``make block`` and ``signoff run`` (routed: every drawn cell used, the kit's DRC and LVS on the block's GDS), ``make block-bench`` (the shift and count bench on the routed netlist and its planted copy)
    * - 15
      - A pin one track pitch wide
      - The platform's Metal2 tracks are 0.42 µm apart and the site is 0.48 µm, so a cell meets the tracks at seven offsets, and a 0.42 µm pin has an on-track Via1 inside it at only about half of them (*Design review of the sg13seq plan*, finding 15).
      - medium
-     - None to the pins' size rule, with the reason stated: OpenROAD also takes access points off the track grid. Our pins are pads at least as large as a Via1 landing, two rows tall, and every pin's net is its LEF port. The pin-access probe places each cell at many offsets. On commit cf570d3 it found no pin without an access point and no violation for sg13seq_dfsbp_1 and sg13seq_edfrbp_1.
+     - None to the pins' size rule, with the reason stated: OpenROAD also takes access points off the track grid. Our pins are pads at least as large as a Via1 landing, two rows tall, and every pin's net is its LEF port outside a band along the sides (row E5). The pin-access probe places each cell at many offsets. On commit cf570d3 it found no pin without an access point and no violation for sg13seq_dfsbp_1 and sg13seq_edfrbp_1.
      - the pin-access probe (``block/pin_access/run.sh SCRATCH CELL``)
    * - 16
      - Strike polarity and the collecting junction
@@ -141,6 +141,12 @@ We rate a case high when it would lose a cell or a view or let a check pass on a
      - high
      - Folding as in row 12, with strips as tall as the kit's widest fingers.
      - ``tests/test_place.py``, ``tests/test_device.py``
+   * - E5
+     - A Via1 landing against the cell beside
+     - The first input of each cell had its LEF port 0.115 µm from the left side. In a run of the scan chain block, OpenROAD's detailed router landed a Via1 for E of sg13seq_edfrbp_1 with its centre on that end of the port, 0.015 µm from the side, and the landing came 0.145 µm from the X pin of the sg13g2_xor2_1 beside it. That is under M1.b's 0.18 µm, neither shape could move, and detailed routing ended after 64 iterations and 752 s with three Metal1 spacing violations, which the flow did not fail on. An earlier placement of the same block had routed clean.
+     - high
+     - The LEF gives a pin's Metal1 within 0.235 µm of a side, half of M1.b plus half a Via1 landing, as obstruction, so a landing on the rest of the port stays 0.09 µm inside our side. The layout is unchanged.
+     - ``tests/test_lef.py``; ``make block`` and ``signoff run`` (routed, lef); the pin-access probe on the three cells with the band
    * - E4
      - NWell edge at the sides
      - The template took its NWell edge, 1.74 µm, from the lowest edge of sg13g2_dfrbp_1, which that flop draws only inside the cell. Every row cell of the kit crosses its sides at 1.75 µm. A block placed and routed by OpenROAD-flow-scripts with the cells of commit 31e74f0 beside kit logic, whose scripts are not in the repository, failed the kit's DRC 23 times on NW.d, where our overhang came within 0.300 µm of the N-type Activ of sg13g2_a21o_1, sg13g2_a21oi_1 and sg13g2_xnor2_1, and once on NW.b, a 10 nm notch over an sg13g2_fill_2 between two of our cells. The abutment check did not see it, because its three default neighbours keep their N-type Activ further down.

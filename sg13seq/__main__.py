@@ -23,7 +23,8 @@ def build_cell(name, table):
         (out / folder).mkdir(parents=True, exist_ok=True)
     gds.write(table, layout, out / "gds" / f"{name}.gds")
     (out / "cdl" / f"{name}.cdl").write_text(cdl.text(cell, table, generator))
-    (out / "lef" / f"{name}.lef").write_text(lef.text(cell, layout, generator))
+    band = lef.side_band(build.Frame(table).rule)
+    (out / "lef" / f"{name}.lef").write_text(lef.text(cell, layout, generator, band))
     sites = layout.width // build.Frame(table).site
     print(f"{name}: {layout.width / 1000:.2f} um ({sites} sites) by {layout.height / 1000:.2f} um, "
           f"{layout.router}, room {layout.spacing}, {time.monotonic() - start:.1f} s")

@@ -1,0 +1,10 @@
+# Scan chain block at 200 MHz
+current_design scan_chain
+
+set clk_period 5.0
+set clk_io_pct 0.2
+
+create_clock -name clock -period $clk_period [get_ports clk]
+
+set_input_delay [expr {$clk_period * $clk_io_pct}] -clock clock [all_inputs -no_clocks]
+set_output_delay [expr {$clk_period * $clk_io_pct}] -clock clock [all_outputs]

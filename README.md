@@ -69,7 +69,7 @@ A latch is one stage for the gate-order search. Its transmission gate's N device
 
 The router works on a grid with a column at every gate and every contacted diffusion and a row every half Metal1 pitch. Every wire, poly contact, diffusion contact and pin pad on it is an element that knows which nets may use it against the fixed shapes and which elements it clashes with when another net holds them, so a routed cell keeps the kit's spacing by construction. Nets are routed by negotiated congestion. Where clashes remain, the nets around them are routed again as one exact CP-SAT model (the ortools package, one worker, a fixed seed and a deterministic-time limit) in a window with all else fixed, and then all nets as one model. A cell that still does not route is widened by one contacted pitch at the stage boundary nearest the clashes, up to six times, and each widening is printed with its reason. Each cell's description holds the room at its stage boundaries that a search by widening and then narrowing one boundary at a time found, so that an ordinary build routes at the first try.
 
-Pins are Metal1 pads at least as large as the block's Via1 landing (0.29 µm wide and two rows tall), with the whole Metal1 of the net as the LEF port.
+Pins are Metal1 pads at least as large as the block's Via1 landing (0.29 µm wide and two rows tall). The LEF port is the net's whole Metal1 except a band of 0.235 µm along each side, which the LEF gives as obstruction. A block's router may land a Via1 with its centre on a port's edge, so the landing reaches 0.145 µm past the port. On a port that starts 0.115 µm from a side, as the first input of each of our cells does, such a landing came 0.145 µm from the output pin of the kit cell beside it, against M1.b's 0.18 µm, and neither shape could move. The band is half of M1.b plus half the landing, so a landing on what is left of the port keeps 0.09 µm inside our side. The layout is unchanged by it.
 
 ### Sides
 
@@ -142,7 +142,15 @@ with the LEF of sg13seq_sdfsbp_1 as it is committed at e4f5654. Times are in sec
 | sg13seq_sdfsbp_1 | 0 | 0 | 2 | 7.7 |
 | sg13g2_sdfrbp_1 | 0 | 0 | 2 | 4.8 |
 
-The probe is a measurement for this README until the scan chain block exists, and `make test` does not run it.
+These runs predate the side band of the LEF ports. We ran `block/pin_access/run.sh SCRATCH sg13seq_dfsbp_1 sg13seq_edfrbp_1 sg13seq_sdfsbp_1` again with the band, on the LEF as it is committed now, while other jobs ran on the machine's other cores, and got the figures below. Pin access alone took 1 to 3 minutes on one thread, which is most of what the block costs.
+
+| cell | pins without access point | violations after detailed routing | iterations | pin access, wall | detailed routing, wall |
+|---|---|---|---|---|---|
+| sg13seq_dfsbp_1 | 0 | 0 | 4 | 57.2 | 8.8 |
+| sg13seq_edfrbp_1 | 0 | 0 | 4 | 142.3 | 10.2 |
+| sg13seq_sdfsbp_1 | 0 | 0 | 2 | 177.8 | 4.1 |
+
+The scan chain block is now the test of pin access in `make test`, and the probe is a measurement for this README.
 
 ## Characterisation
 
@@ -258,6 +266,35 @@ The plan prices the whole of CI for nine cells at two corners. The next table se
 
 The count of searches comes out as the plan has it. The delay transients number 2,842 rather than about 1,800, because each asynchronous arc is measured at both clock levels. What breaks the budget is the cost of each search. A search takes 6.6 transients against the plan's 4, because neighbouring points of a constraint table differ by 130 ps at the median and by up to 420 ps in the CI run of ae95665, and a transient takes 0.25 s against the 0.15 s that the plan's row implies, because a window must hold ramps of up to 4.2 ns. The delay tables cost 0.70 s a transient against 0.23 s, because their 10 ps print step runs over windows of up to 40 ns, which let the heaviest load settle before the energy is read. Nine cells at two corners would need about 223 CPU minutes, about 112 minutes on 2 cores, and the constraint tables alone, at 122 CPU minutes, would not fit in 60 minutes there. `release:ci:minutes` stays in `signoff/pending` with these figures.
 
+## Scan chain block
+
+`block/scan_chain/` is a small block in which our three cells sit beside kit logic, placed and routed by OpenROAD-flow-scripts on its ihp-sg13g2 platform. Twelve sg13seq_sdfsbp_1 form a scan chain that captures an 8-bit counter of sg13seq_edfrbp_1 with its enable, and four sg13seq_dfsbp_1 hold the counter's control. `make block` runs the flow from the repository's root into `build/block`, `make block-report` prints its figures, and `make block-bench` shifts a pattern through the routed netlist in Icarus Verilog. `signoff run` judges the routed block through `[routed]`, with the kit's DRC and LVS. Its README gives the figures and the run that made them.
+
+## Using the library in a flow
+
+A block on OpenROAD-flow-scripts' ihp-sg13g2 platform takes our views through the platform's own variables, as `block/scan_chain/config.mk` does. `SG13SEQ` stands for a clone of this repository after `make`.
+
+    export ADDITIONAL_LEFS = $(wildcard $(SG13SEQ)/lef/sg13seq_*.lef)
+    export ADDITIONAL_GDS = $(wildcard $(SG13SEQ)/build/gds/sg13seq_*.gds)
+    export ADDITIONAL_TYP_LIBS = $(SG13SEQ)/lib/sg13seq_typ_1p20V_25C.lib
+    export ADDITIONAL_SLOW_LIBS = $(SG13SEQ)/lib/sg13seq_slow_1p08V_125C.lib
+    export CORNERS = typ slow
+    export DFF_MAP_FILE = $(SG13SEQ)/lib/sg13seq_dff_map.v
+
+The platform reads the slow Liberty only for a corner that `CORNERS` names, and without `CORNERS` it times the block at the typical corner alone.
+
+Yosys's `dfflibmap` would put every register on a single flop and leave our enable flop unused. With `DFF_MAP_FILE` set, the flow legalises each register to the types of `lib/sg13seq_dff_map.v` and maps it by that file instead, and `DONT_USE_CELLS` no longer decides which flop a register gets.
+
+| register | cell |
+|---|---|
+| enable, with or without active-low reset | sg13seq_edfrbp_1 |
+| active-low set | sg13seq_dfsbp_1 |
+| enable and active-low set | sg13seq_dfsbp_1 behind a kit mux |
+| active-low reset, or none | the kit's sg13g2_dfrbp_1 |
+| both set and reset | none; the synthesis stops |
+
+A negative clock, enable or reset gets an inverter, and a synchronous reset becomes logic in front of D. `tests/test_dff_map.py` runs the flow's own synthesis step on an 8-bit counter with enable and reset and on a design with one group of registers of each kind, with every kit flop `dont_use`, and checks which cell each register took.
+
 ## Kit-overlap check
 
 We add a flop to the library only where the kit does not already ship it, and `python -m sg13seq.kitcheck` holds us to that. It reads the kit's typical Liberty with the liberty-parser package and compares every cell of the proposed-cell table `sg13seq/cells.toml`, which lists the nine cells of the first release, with every kit cell. `make test` runs it before the build, and `make kitcheck` runs it alone.
@@ -277,11 +314,13 @@ Each proposed cell gets one line with its verdict and its nearest shipped flop, 
 Two commands do all of it, from the repository's root on a machine with the kit under `PDK_ROOT`:
 
     make         # builds the library: a Python environment in .venv, the GDS in build/gds, CDL, LEF, Liberty and Verilog
-    make test    # runs the tests and the kit-overlap check, rebuilds and characterises everything, cross-checks it, runs the sign-off and prints signoff/pending
+    make test    # runs the tests and the kit-overlap check, rebuilds and characterises everything, cross-checks it, places and routes the scan chain block, runs the sign-off and prints signoff/pending
 
 `make` also copies the freshly built CDL, LEF, Liberty, Verilog and `tech/devices.toml` into the committed folders. `make cell CELL=sg13seq_dfsbp_1` rebuilds one cell's GDS, CDL and LEF and nothing else. `make characterise` needs the extracted netlists that `make extract` writes. `.ci/run` is what CI runs, and it ends with the time of every stage.
 
 ## Sign-off
+
+`make test` needs OpenROAD-flow-scripts in `FLOW_HOME` for the block, and Icarus Verilog for its bench.
 
 The project needs the machine's sign-off command `signoff`, which runs the kit's KLayout DRC deck, Magic and netgen LVS, abutment with the kit's own cells, the LEF checks and the rest. We write no check that it makes. Its configuration is `signoff/sg13seq.toml`, which includes the locked specification `signoff/sg13seq.limits.toml`.
 
@@ -291,9 +330,10 @@ The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off
 
 | folder | contents |
 |---|---|
-| sg13seq/ | the package: rule table and template check, circuit descriptions, Euler search, layout (template, strips, placement, routing grid, negotiated and exact routing, finishing), CDL, LEF and GDS writers, the characteriser with its timing roles, Liberty and Verilog writers, cross-check and kit comparison, the kit-overlap check with its table of proposed cells, and the side measurement that chooses the abutment check's neighbours |
+| sg13seq/ | the package: rule table and template check, circuit descriptions, Euler search, layout (template, strips, placement, routing grid, negotiated and exact routing, finishing), CDL, LEF and GDS writers, the characteriser with its timing roles, Liberty and Verilog writers, cross-check and kit comparison, the kit-overlap check with its table of proposed cells, the side measurement that chooses the abutment check's neighbours, and the scan chain block's bench runner and figure report |
 | tech/ | rules.toml with the kit's rule names, measure_kit.py for the row template, mobility.sp and devices.toml for sizing |
-| cdl/, lef/, lib/, verilog/ | committed views, generated |
+| cdl/, lef/, lib/, verilog/ | committed views, generated, and the flip-flop map file for Yosys in lib/ |
+| block/scan_chain/ | the scan chain block: structural Verilog, flow configuration, constraints, slack script and bench |
 | block/pin_access/ | the pin-access probe |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | pytest tests, with inputs in tests/cases/ |

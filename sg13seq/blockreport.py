@@ -1,4 +1,4 @@
-"""The scan chain block's figures after place and route, three of them worked out again by hand.
+"""The scan chain block's figures after place and route, three of them worked out again from other sources.
 
 We read the flow's metrics, the routed netlist and DEF and the slack report of a work folder of
 OpenROAD-flow-scripts, and print the figures as one Markdown table. The standard-cell area is
@@ -443,14 +443,14 @@ def look_up(library, timing, table_name, quantities, where):
     return lower + across * (upper - lower)
 
 
-# Hold slack by hand
+# Hold slack from our Liberty
 
 EDGES = {"^": "rise", "v": "fall"}
 CLOCK_EDGES = {"^": "rising", "v": "falling"}
 
 
 @dataclass
-class HoldByHand:
+class HoldFromLiberty:
     clock_to_q: float
     clock_to_q_arc: str
     hold: float
@@ -458,7 +458,7 @@ class HoldByHand:
     slack: float
 
 
-def hold_by_hand(path, library, where):
+def hold_from_liberty(path, library, where):
     """Launch clock arrival, clock-to-Q and the wire delay, less the capture clock arrival and
     the hold time, with both arcs looked up at the slews and the load that the report prints."""
     launch, output, data, capture = path.launch, path.output, path.data, path.capture
@@ -482,7 +482,7 @@ def hold_by_hand(path, library, where):
                    f"{where}, {data.cell} {data.pin}")
 
     slack = launch.time + clock_to_q + data.delay - (path.capture_arrival + hold)
-    return HoldByHand(clock_to_q, f"{output.cell} {launch.pin} to {output.pin} {kind} {table}",
+    return HoldFromLiberty(clock_to_q, f"{output.cell} {launch.pin} to {output.pin} {kind} {table}",
                       hold, f"{data.cell} {data.pin} {kind_hold} {table_hold}", slack)
 
 
@@ -498,10 +498,10 @@ def verdict(agrees):
     return "agrees" if agrees else "DISAGREES"
 
 
-def compare_area(by_hand, flow, instances):
-    apart = abs(by_hand / flow - 1)
+def compare_area(recounted, flow, instances):
+    apart = abs(recounted / flow - 1)
     agrees = apart <= AREA_TOLERANCE
-    return Comparison(f"area by hand: {by_hand:.2f} um2 from the LEF sizes of {instances} instances against "
+    return Comparison(f"area from LEF sizes: {recounted:.2f} um2 from the LEF sizes of {instances} instances against "
                       f"the flow's {flow:.2f} um2, {100 * apart:.3f} % apart, within {100 * AREA_TOLERANCE:g} %: "
                       f"{verdict(agrees)}", agrees)
 
@@ -514,17 +514,17 @@ def compare_wire(by_count, flow, nets):
                       f"{100 * WIRE_TOLERANCE:g} %: {verdict(agrees)}", agrees)
 
 
-def compare_hold(path, by_hand):
-    apart = abs(by_hand.slack - path.slack)
-    arcs_apart = max(abs(by_hand.clock_to_q - path.output.delay), abs(by_hand.hold - path.hold))
+def compare_hold(path, recounted):
+    apart = abs(recounted.slack - path.slack)
+    arcs_apart = max(abs(recounted.clock_to_q - path.output.delay), abs(recounted.hold - path.hold))
     agrees = apart <= HOLD_TOLERANCE and arcs_apart <= ARC_TOLERANCE
     return Comparison(
-        f"hold slack by hand, {path.start}/{path.output.pin} {path.output.edge} to "
-        f"{path.end}/{path.data.pin} {path.data.edge}: {by_hand.slack:.4f} ns against the report's "
+        f"hold slack from our Liberty, {path.start}/{path.output.pin} {path.output.edge} to "
+        f"{path.end}/{path.data.pin} {path.data.edge}: {recounted.slack:.4f} ns against the report's "
         f"{path.slack:.4f} ns, {1000 * apart:.1f} ps apart, within {1000 * HOLD_TOLERANCE:g} ps; "
-        f"clock-to-Q {by_hand.clock_to_q:.4f} ns from {by_hand.clock_to_q_arc} "
+        f"clock-to-Q {recounted.clock_to_q:.4f} ns from {recounted.clock_to_q_arc} "
         f"against {path.output.delay:.4f} ns, "
-        f"hold time {by_hand.hold:.4f} ns from {by_hand.hold_arc} against {path.hold:.4f} ns, "
+        f"hold time {recounted.hold:.4f} ns from {recounted.hold_arc} against {path.hold:.4f} ns, "
         f"each within {1000 * ARC_TOLERANCE:g} ps: {verdict(agrees)}", agrees)
 
 
@@ -582,7 +582,7 @@ def make_report(work_home, lefs, liberty):
     length, nets = routed_length(results / "6_final.def")
     path = clock_path(text, work_home / "slack.txt")
     library = parse_liberty(liberty)
-    by_hand = hold_by_hand(path, library, liberty)
+    recounted = hold_from_liberty(path, library, liberty)
 
     flow_area = metrics["finish__design__instance__area__stdcell"]
     if flow_area <= 0 or wire_length <= 0:
@@ -590,7 +590,7 @@ def make_report(work_home, lefs, liberty):
     block = Block(metrics, wire_length, cells, slacks)
     comparisons = [compare_area(area, flow_area, len(cells)),
                    compare_wire(length, wire_length, nets),
-                   compare_hold(path, by_hand)]
+                   compare_hold(path, recounted)]
     return block, comparisons
 
 
@@ -618,7 +618,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m sg13seq.blockreport",
         description="Print the scan chain block's figures after place and route, and check the "
-                    "standard-cell area, the wire length and one hold slack by hand.")
+                    "standard-cell area, the wire length and one hold slack from other sources.")
     parser.add_argument("work_home", type=Path, help="the flow's WORK_HOME, with slack.txt in it")
     parser.add_argument("--kit-lef", type=Path,
                         help="the kit's cell LEF, by default the platform's under FLOW_HOME")

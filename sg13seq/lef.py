@@ -84,7 +84,8 @@ def text(cell, layout, generator, band=0):
         lines += ["    PORT", "      LAYER Metal1 ;"]
         boxes = _rects(metal1.get(port, []))
         if not boxes:
-            raise ValueError(f"pin {port} of {cell.name} has no Metal1 outside the side band")
+            where = "" if port in (POWER, GROUND) else " outside the side band"
+            raise ValueError(f"pin {port} of {cell.name} has no Metal1{where}")
         for box in boxes:
             lines.append(f"        RECT {_um(box.left)} {_um(box.bottom)} {_um(box.right)} {_um(box.top)} ;")
         lines += ["    END", f"  END {port}"]

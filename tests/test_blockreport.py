@@ -1,3 +1,5 @@
+"""The scan chain block's figures, read from a copy of one flow run and worked out again."""
+
 import json
 import re
 import shutil
@@ -21,7 +23,7 @@ LAYOUT = {
     "slack.txt": Path("slack.txt"),
 }
 
-# the block's area by hand and its wire length by our count
+# the block's area from LEF sizes and its wire length by our count
 BLOCK_AREA = 2177.28
 BLOCK_LENGTH = 2033.79
 
@@ -60,10 +62,23 @@ def block_hold():
     _, text = blockreport.read_slack(FIXTURES / "slack.txt")
     path = blockreport.clock_path(text, "slack.txt")
     library = blockreport.parse_liberty(FIXTURES / "sg13seq_dfsbp_1_typ.lib")
-    return path, blockreport.hold_by_hand(path, library, "Liberty")
+    return path, blockreport.hold_from_liberty(path, library, "Liberty")
 
 
 # The routed block
+
+def test_floorplan_figures_against_the_floorplan_log(run_main, tmp_path):
+    # The flow's floorplan added 25 rows of 204 CoreSite sites, 0.48 by 3.78 um, in a
+    # square die 133.615 um on a side.
+    status, out, err = report(run_main, tmp_path)
+    figures = {row.split(" | ")[0].lstrip("| "): float(row.split(" | ")[1])
+               for row in out.splitlines() if row.startswith("| ") and " | " in row and "---" not in row
+               and row.split(" | ")[1].replace(".", "").isdigit()}
+    core = 25 * 204 * 0.48 * 3.78
+    assert figures["core area"] == pytest.approx(core, rel=1e-4)
+    assert figures["die area"] == pytest.approx(133.615 ** 2, rel=1e-4)
+    assert figures["utilisation"] == pytest.approx(100 * BLOCK_AREA / core, rel=1e-4)
+
 
 def test_block_reproduces_its_figures(run_main, tmp_path):
     status, out, err = report(run_main, tmp_path)
@@ -77,9 +92,9 @@ def test_block_reproduces_its_figures(run_main, tmp_path):
                 "| worst setup slack at typ | 3.3382 | ns |", "| worst hold slack at typ | 0.2639 | ns |",
                 "| worst setup slack at slow | 2.8536 | ns |", "| worst hold slack at slow | 0.4233 | ns |"):
         assert row in out.splitlines()
-    assert "area by hand: 2177.28 um2 from the LEF sizes of 66 instances against the flow's 2177.28 um2" in out
+    assert "area from LEF sizes: 2177.28 um2 from the LEF sizes of 66 instances against the flow's 2177.28 um2" in out
     assert "wire length by a second count: 2033.79 um over the routed segments of 70 nets" in out
-    assert ("hold slack by hand, sync_reg0/Q v to sync_reg1/D v: 0.2643 ns against the report's 0.2639 ns"
+    assert ("hold slack from our Liberty, sync_reg0/Q v to sync_reg1/D v: 0.2643 ns against the report's 0.2639 ns"
             in out)
     assert "sg13seq_dfsbp_1 CLK to Q rising_edge cell_fall" in out
     assert "sg13seq_dfsbp_1 D hold_rising fall_constraint" in out
@@ -107,8 +122,8 @@ def test_wire_tolerance(run_main, tmp_path, sign, apart, status):
 @pytest.mark.parametrize("sign", [1, -1])
 @pytest.mark.parametrize("apart, status", [(0.0049, 0), (0.0051, 1)])
 def test_hold_slack_tolerance(run_main, tmp_path, sign, apart, status):
-    _, by_hand = block_hold()
-    slack = f"{by_hand.slack + sign * apart:.4f}"
+    _, recounted = block_hold()
+    slack = f"{recounted.slack + sign * apart:.4f}"
     text = fixture_text("slack.txt")
     assert text.count("0.2639   slack (MET)") == 1
     changed = {"slack.txt": text.replace("0.2639   slack (MET)", f"{slack}   slack (MET)")}
@@ -119,12 +134,12 @@ def test_hold_slack_tolerance(run_main, tmp_path, sign, apart, status):
 @pytest.mark.parametrize("apart, status", [(0.0009, 0), (0.0011, 1)])
 @pytest.mark.parametrize("arc", ["clock-to-Q", "hold time"])
 def test_arc_tolerance(run_main, tmp_path, sign, apart, status, arc):
-    _, by_hand = block_hold()
+    _, recounted = block_hold()
     if arc == "clock-to-Q":
-        printed, value = "0.2601    0.4507 v sync_reg0/Q", by_hand.clock_to_q + sign * apart
+        printed, value = "0.2601    0.4507 v sync_reg0/Q", recounted.clock_to_q + sign * apart
         line = f"{value:.4f}    0.4507 v sync_reg0/Q"
     else:
-        printed, value = "-0.0018    0.1874   library hold time", by_hand.hold + sign * apart
+        printed, value = "-0.0018    0.1874   library hold time", recounted.hold + sign * apart
         line = f"{value:7.4f}    0.1874   library hold time"
     text = fixture_text("slack.txt")
     assert text.count(printed) == 1
@@ -132,7 +147,7 @@ def test_arc_tolerance(run_main, tmp_path, sign, apart, status, arc):
     assert report(run_main, tmp_path, changed)[0] == status
 
 
-# Mistakes that the hold slack by hand must catch
+# Mistakes that the hold slack from our Liberty must catch
 
 def test_swapped_edges_are_caught(run_main, tmp_path, monkeypatch):
     monkeypatch.setattr(blockreport, "EDGES", {"^": "fall", "v": "rise"})
@@ -243,7 +258,7 @@ def test_cell_without_lef_size_stops(run_main, tmp_path):
     assert err == "blockreport: no LEF gives the size of sg13seq_sdfsbp_1\n"
 
 
-# Small cases by hand
+# Small cases worked out in the test
 
 def test_area_of_two_instances():
     cells = blockreport.netlist_cells(CASES / "two_instances.v")
@@ -262,7 +277,7 @@ def test_wire_length_of_two_nets():
 def test_hold_slack_of_a_small_path():
     _, text = blockreport.read_slack(CASES / "tiny_slack.txt")
     path = blockreport.clock_path(text, "tiny_slack.txt")
-    by_hand = blockreport.hold_by_hand(path, blockreport.parse_liberty(CASES / "tiny.lib"), "tiny.lib")
+    recounted = blockreport.hold_from_liberty(path, blockreport.parse_liberty(CASES / "tiny.lib"), "tiny.lib")
 
     # cell_fall at 0.015 pF (a quarter along the load axis) and CLK slew 0.25 ns (three quarters along)
     fast, slow = 0.1 + 0.25 * (0.3 - 0.1), 0.2 + 0.25 * (0.6 - 0.2)
@@ -271,7 +286,7 @@ def test_hold_slack_of_a_small_path():
     low, high = (-0.02 + -0.08) / 2, (-0.03 + -0.10) / 2
     hold = low + 0.25 * (high - low)
 
-    assert by_hand.clock_to_q == pytest.approx(clock_to_q)
-    assert by_hand.hold == pytest.approx(hold)
-    assert by_hand.slack == pytest.approx(0.15 + clock_to_q + 0.003 - (0.16 + hold))
-    assert blockreport.compare_hold(path, by_hand).agrees
+    assert recounted.clock_to_q == pytest.approx(clock_to_q)
+    assert recounted.hold == pytest.approx(hold)
+    assert recounted.slack == pytest.approx(0.15 + clock_to_q + 0.003 - (0.16 + hold))
+    assert blockreport.compare_hold(path, recounted).agrees

@@ -1,4 +1,4 @@
-/* One flop with 2 x 2 tables, for the hold slack by hand. The hold template takes the
+/* One flop with 2 x 2 tables, for the hold slack from Liberty. The hold template takes the
    clock's slew first, the other way round from ours. */
 library (tiny) {
   delay_model : table_lookup;

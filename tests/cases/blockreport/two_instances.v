@@ -1,4 +1,4 @@
-// Two instances, one of the kit's and one of ours, for the area by hand
+// Two instances, one of the kit's and one of ours, for the area from LEF sizes
 module two_instances (clk, d, q);
   input clk;
   input d;

@@ -259,7 +259,7 @@ The plan prices the whole of CI for nine cells at two corners. The next table se
 | cross-check | not priced | | 1.1 | about 3 |
 | upset study of our cells | about 1,700 node-conditions | 27 | not built | 27, as priced |
 | upset study of the kit flops | rerun only when the kit or the bench changes | 0 | not built | 0 |
-| block | one block | 5 | not built | 5, as priced |
+| block | one block | 5 | 5.0, in 181 s of wall (`taskset -c 0,1 make block` on dff3950) | about 5 |
 | signoff run | drc, lvs, abutment, extraction, logic, arcs and the benches | about 20 | 3.3, without benches | about 20, as priced |
 | planted faults | five | 5 | not built | 5, as priced |
 | total | | about 112 | 53.9 | about 223 |

@@ -143,7 +143,7 @@ We rate a case high when it would lose a cell or a view or let a check pass on a
      - ``tests/test_place.py``, ``tests/test_device.py``
    * - E5
      - A Via1 landing against the cell beside
-     - The first input of each cell had its LEF port 0.115 µm from the left side. In a run of the scan chain block, OpenROAD's detailed router landed a Via1 for E of sg13seq_edfrbp_1 with its centre on that end of the port, 0.015 µm from the side, and the landing came 0.145 µm from the X pin of the sg13g2_xor2_1 beside it. That is under M1.b's 0.18 µm, neither shape could move, and detailed routing ended after 64 iterations and 752 s with three Metal1 spacing violations, which the flow did not fail on. An earlier placement of the same block had routed clean.
+     - The first input of each cell had its LEF port 0.115 µm from the left side. In a run of ``make block`` on the netlist and configuration of commit dff3950 with the LEF of 129d39f, OpenROAD's detailed router landed a Via1 for E of sg13seq_edfrbp_1 with its centre on that end of the port, 0.015 µm from the side, and the landing came 0.145 µm from the X pin of the sg13g2_xor2_1 beside it. That is under M1.b's 0.18 µm, neither shape could move, and detailed routing ended after 64 iterations and 752 s with three Metal1 spacing violations, which the flow did not fail on. An earlier version of the netlist, whose unused Q_N outputs drove named wires, had placed differently and routed clean.
      - high
      - The LEF gives a pin's Metal1 within 0.235 µm of a side, half of M1.b plus half a Via1 landing, as obstruction, so a landing on the rest of the port stays 0.09 µm inside our side. The layout is unchanged.
      - ``tests/test_lef.py``; ``make block`` and ``signoff run`` (routed, lef); the pin-access probe on the three cells with the band

@@ -18,7 +18,7 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import compare, kitcheck
+from . import compare, kitcheck, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = Path("ihp-sg13g2") / "scan_chain" / "base"
@@ -378,15 +378,6 @@ def clock_path(text, where, group="clock"):
 
 # Liberty tables
 
-def unquoted(value):
-    return str(value).strip().strip('"')
-
-
-def numbers(value):
-    rows = value if isinstance(value, list) else [value]
-    return [[float(item) for item in unquoted(row).split(",")] for row in rows]
-
-
 def find_cell(library, name, where):
     try:
         return compare.find_cell(library, name, where)
@@ -417,22 +408,24 @@ def look_up(library, timing, table_name, quantities, where):
     if len(tables) != 1:
         raise ReportError(f"{where}: {len(tables)} {table_name} tables, where one is expected")
     table = tables[0]
-    template_name = unquoted(table.args[0]) if table.args else ""
-    template = next((group for group in library.get_groups("lu_table_template")
-                     if group.args and unquoted(group.args[0]) == template_name), None)
+    template_name = kitcheck.text_of(table.args[0]) if table.args else ""
+    templates = {kitcheck.text_of(group.args[0]): group
+                 for group in library.get_groups("lu_table_template") if group.args}
+    template = templates.get(template_name)
     if template is None:
         raise ReportError(f"{where}: {table_name} has no template {template_name!r}")
 
-    variables = [unquoted(template.get(f"variable_{number}", "")) for number in (1, 2)]
+    variables = [kitcheck.text_of(template.get(f"variable_{number}", "")) for number in (1, 2)]
     missing = [variable for variable in variables if variable not in quantities]
     if missing:
         raise ReportError(f"{where}: {table_name} is indexed by {', '.join(missing) or 'nothing'}, "
                           "which the path does not give")
+    what = f"{where}: {table_name}"
     try:
-        axes = [numbers(table.get(f"index_{number}") or template.get(f"index_{number}"))[0] for number in (1, 2)]
-        values = numbers(table["values"])
-    except (ValueError, TypeError, KeyError) as error:
-        raise ReportError(f"{where}: {table_name} can't be read ({error})") from None
+        axes = [verilog.table_index(table, f"index_{number}", templates, what) for number in (1, 2)]
+        values = [verilog.numbers(row, what) for row in (table.get_attributes("values") or [[]])[0]]
+    except verilog.VerilogError as error:
+        raise ReportError(f"{what} can't be read ({error})") from None
     if len(values) != len(axes[0]) or any(len(row) != len(axes[1]) for row in values):
         raise ReportError(f"{where}: {table_name} does not match its indices")
 

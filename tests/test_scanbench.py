@@ -33,21 +33,17 @@ def test_planted_command_line(tmp_path, run_main):
     assert "caught" in out
 
 
-def test_reset_left_open_is_caught(tmp_path):
+@pytest.mark.parametrize("original, changed, failed_check", [
     # without RESET_B the counter never clears, so the first check fails
-    netlist = tmp_path / "open_reset.v"
-    netlist.write_text(SOURCE.read_text().replace(".RESET_B(rst_n),", ".RESET_B(1'b1),"))
+    (".RESET_B(rst_n),", ".RESET_B(1'b1),", "RESET_B clears the counter"),
+    (".E(enable),", ".E(1'b1),", "holds while disabled"),
+])
+def test_broken_netlist_is_caught(tmp_path, original, changed, failed_check):
+    netlist = tmp_path / "broken.v"
+    netlist.write_text(SOURCE.read_text().replace(original, changed))
     result = scanbench.run(netlist, tmp_path / "run")
     assert not result.passed
-    assert any("RESET_B clears the counter" in line for line in result.failures)
-
-
-def test_enable_tied_high_is_caught(tmp_path):
-    netlist = tmp_path / "always_enabled.v"
-    netlist.write_text(SOURCE.read_text().replace(".E(enable),", ".E(1'b1),"))
-    result = scanbench.run(netlist, tmp_path / "run")
-    assert not result.passed
-    assert any("holds while disabled" in line for line in result.failures)
+    assert any(failed_check in line for line in result.failures)
 
 
 # Inputs that stop the bench

@@ -69,7 +69,7 @@ A latch is one stage for the gate-order search. Its transmission gate's N device
 
 The router works on a grid with a column at every gate and every contacted diffusion and a row every half Metal1 pitch. Every wire, poly contact, diffusion contact and pin pad on it is an element that knows which nets may use it against the fixed shapes and which elements it clashes with when another net holds them, so a routed cell keeps the kit's spacing by construction. Nets are routed by negotiated congestion. Where clashes remain, the nets around them are routed again as one exact CP-SAT model (the ortools package, one worker, a fixed seed and a deterministic-time limit) in a window with all else fixed, and then all nets as one model. A cell that still does not route is widened by one contacted pitch at the stage boundary nearest the clashes, up to six times, and each widening is printed with its reason. Each cell's description holds the room at its stage boundaries that a search by widening and then narrowing one boundary at a time found, so that an ordinary build routes at the first try.
 
-Pins are Metal1 pads at least as large as the block's Via1 landing (0.29 µm wide and two rows tall). The LEF port is the net's whole Metal1 except a band of 0.235 µm along each side, which the LEF gives as obstruction. A block's router may land a Via1 with its centre on a port's edge, so the landing reaches 0.145 µm past the port. On a port that starts 0.115 µm from a side, as the first input of each of our cells does, such a landing came 0.145 µm from the output pin of the kit cell beside it, against M1.b's 0.18 µm, and neither shape could move. The band is half of M1.b plus half the landing, so a landing on what is left of the port keeps 0.09 µm inside our side. The layout is unchanged by it.
+Pins are Metal1 pads at least as large as the block's Via1 landing (0.29 µm wide and two rows tall). The LEF port is the net's whole Metal1 except a band of 0.235 µm along each side, which the LEF gives as obstruction. A block's router may land a Via1 with its centre on a port's edge, so the landing reaches 0.145 µm past the port. On a port that starts 0.115 µm from a side, as the first input of each of our cells does, such a landing came 0.145 µm from the output pin of the kit cell beside it, against M1.b's 0.18 µm, and neither shape could move. That was in a run of `make block` on the netlist and configuration of commit dff3950 with the LEF of 129d39f, on 8 cores, which the scan chain block's README describes. The band is half of M1.b plus half the landing, so a landing on what is left of the port keeps 0.09 µm inside our side. The layout is unchanged by it.
 
 ### Sides
 
@@ -142,7 +142,7 @@ with the LEF of sg13seq_sdfsbp_1 as it is committed at e4f5654. Times are in sec
 | sg13seq_sdfsbp_1 | 0 | 0 | 2 | 7.7 |
 | sg13g2_sdfrbp_1 | 0 | 0 | 2 | 4.8 |
 
-These runs predate the side band of the LEF ports. We ran `block/pin_access/run.sh SCRATCH sg13seq_dfsbp_1 sg13seq_edfrbp_1 sg13seq_sdfsbp_1` again with the band, on the LEF as it is committed now, while other jobs ran on the machine's other cores, and got the figures below. Pin access alone took 1 to 3 minutes on one thread, which is most of what the block costs.
+These runs predate the side band of the LEF ports. We ran `block/pin_access/run.sh SCRATCH sg13seq_dfsbp_1 sg13seq_edfrbp_1 sg13seq_sdfsbp_1` again with the band, on the LEF of commit dff3950, while other jobs ran on the machine's other cores, and got the figures below. Pin access alone took 1 to 3 minutes on one thread, which is most of what the block costs.
 
 | cell | pins without access point | violations after detailed routing | iterations | pin access, wall | detailed routing, wall |
 |---|---|---|---|---|---|

@@ -4,6 +4,7 @@ PYTHON_HOST ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CELLS := sg13seq_dfsbp_1 sg13seq_edfrbp_1 sg13seq_sdfsbp_1
+KIT_FLOPS := sg13g2_dfrbp_1 sg13g2_sdfrbp_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 TYPICAL := typ_1p20V_25C
 CELL ?= sg13seq_dfsbp_1
@@ -15,9 +16,9 @@ export PDK := ihp-sg13g2
 # Each stage prints its wall time and the CPU time of everything that it ran.
 STAGE = /usr/bin/time -f "stage $(1): %e s wall, %U s user, %S s system" sh -c '$(2)'
 
-.PHONY: all cell views devices test pytest kitcheck build-all neighbours extract characterise crosscheck block block-report block-bench signoff pending clean
+.PHONY: all cell views devices test pytest kitcheck build-all neighbours extract characterise upset upset-cell crosscheck block block-report block-bench signoff pending clean
 
-all: build-all extract characterise views
+all: build-all extract characterise upset views
 
 $(PYTHON): pyproject.toml
 	$(PYTHON_HOST) -m venv $(VENV)
@@ -32,14 +33,24 @@ build-all: $(PYTHON)
 neighbours: $(PYTHON)
 	@$(call STAGE,neighbours,$(PYTHON) -m sg13seq.neighbours $(CELLS:%=build/gds/%.gds))
 
+# our cells, and the kit's nearest shipped flops from the kit's GDS and CDL
 extract:
-	@$(call STAGE,extraction,signoff extract signoff/sg13seq.toml)
+	@$(call STAGE,extraction,signoff extract signoff/sg13seq.toml && signoff extract signoff/sg13seq.toml $(KIT_FLOPS))
 
 # Liberty of every corner and the Verilog read from the typical one
 characterise: $(PYTHON)
 	@$(call STAGE,characterisation,$(PYTHON) -m sg13seq.characterise --cells $(CELLS) \
 	    && for corner in $(CORNERS); do $(PYTHON) -m sg13seq.liberty $$corner --cells $(CELLS) --lef build/lef || exit 1; done \
 	    && $(PYTHON) -m sg13seq.verilog build/lib/sg13seq_$(TYPICAL).lib build/verilog)
+
+# critical charge of every node of our cells and of the kit's nearest flops, and its report
+upset: $(PYTHON)
+	@$(call STAGE,upset study,$(PYTHON) -m sg13seq.upset --cells $(CELLS) $(KIT_FLOPS) \
+	    && $(PYTHON) -m sg13seq.upsetreport --cells $(CELLS))
+
+# one cell's study at every corner, as a planted fault's build
+upset-cell: $(PYTHON)
+	$(PYTHON) -m sg13seq.upset --cells $(CELL)
 
 # one point of every figure that signoff does not simulate, again in plain decks
 crosscheck: $(PYTHON)
@@ -77,6 +88,7 @@ views:
 	mkdir -p lib verilog
 	for corner in $(CORNERS); do cp build/lib/sg13seq_$$corner.lib lib/ || exit 1; done
 	for cell in $(CELLS); do cp build/verilog/$$cell.v verilog/ || exit 1; done
+	cp build/upset/upset.md doc/upset.md
 
 devices: $(PYTHON)
 	$(PYTHON) tech/measure_devices.py
@@ -95,7 +107,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: pytest kitcheck build-all neighbours extract characterise crosscheck block block-report block-bench signoff
+test: pytest kitcheck build-all neighbours extract characterise upset crosscheck block block-report block-bench signoff
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .kitcheck import CheckError, evaluate, parse_expression
+from .kitcheck import CheckError, evaluate, parse_expression, read_liberty
 
 CELLS_FILE = Path(__file__).resolve().parent / "cells.toml"
 STATE = "IQ"
@@ -115,7 +115,24 @@ def describe(name, cells_file=CELLS_FILE):
         raise TimingError(f"{cells_file}: {error}") from error
     if name not in table:
         raise TimingError(f"{cells_file} has no cell {name}")
-    entry = table[name]
+    return from_entry(name, table[name], cells_file)
+
+
+def describe_kit(name, liberty_path, cells=None):
+    """A kit flop's roles, read from its Liberty function, or from `cells` already read from it."""
+    try:
+        cells = cells or read_liberty(liberty_path)
+    except CheckError as error:
+        raise TimingError(str(error)) from error
+    if name not in cells:
+        raise TimingError(f"{liberty_path} has no cell {name}")
+    cell = cells[name]
+    if cell.kind != "ff":
+        raise TimingError(f"{name} in {liberty_path} is not a flip-flop")
+    return from_entry(name, {"inputs": cell.inputs, "ff": cell.group}, liberty_path)
+
+
+def from_entry(name, entry, cells_file):
     try:
         inputs = list(entry["inputs"])
         group = entry["ff"]

@@ -266,6 +266,46 @@ The plan prices the whole of CI for nine cells at two corners. The next table se
 
 The count of searches comes out as the plan has it. The delay transients number 2,842 rather than about 1,800, because each asynchronous arc is measured at both clock levels. What breaks the budget is the cost of each search. A search takes 6.6 transients against the plan's 4, because neighbouring points of a constraint table differ by 130 ps at the median and by up to 420 ps in the CI run of ae95665, and a transient takes 0.25 s against the 0.15 s that the plan's row implies, because a window must hold ramps of up to 4.2 ns. The delay tables cost 0.70 s a transient against 0.23 s, because their 10 ps print step runs over windows of up to 40 ns, which let the heaviest load settle before the energy is read. Nine cells at two corners would need about 223 CPU minutes, about 112 minutes on 2 cores, and the constraint tables alone, at 122 CPU minutes, would not fit in 60 minutes there. `release:ci:minutes` stays in `signoff/pending` with these figures.
 
+## Upset study
+
+The group that uses this library runs single-event upset studies, so every cell comes with the critical charge of each of its nodes, measured the same way on the kit's nearest shipped flop. `make upset` runs `python -m sg13seq.upset` on the netlists that `signoff extract` writes, ours and sg13g2_dfrbp_1 and sg13g2_sdfrbp_1 from the kit's own GDS and CDL, and `python -m sg13seq.upsetreport` writes the report `build/upset/upset.md`. `make` copies it to `doc/upset.md`, and `signoff run` compares the two through `[[rebuilt]]`. The full node tables stay in `build/upset/CORNER/CELL.json`.
+
+Each net of the extracted netlist other than the supplies and the input pins is struck by a current pulse I(t) = Q / (τf − τr) · (exp(−t/τf) − exp(−t/τr)), with τr = 5 ps and τf = 50 ps, while the flop holds a value with its inputs still. A node-condition is one net in one held state. The states are both clock phases (CLK high after a capturing edge, or low after the falling edge that follows it), each stored value, and both levels of E or SCE, with every data input at the complement of the stored value, because a data input equal to the stored value would restore a transparent master and hide its strikes. Each strike starts from the held state and runs 1.5 ns, and it upsets the flop when Q ends on the other side of VDD/2. A Q that ends within 10 % of VDD of VDD/2 stops the study as undecided. The outputs carry 5 fF each.
+
+| net touches | strike |
+|---|---|
+| n+ diffusion only | a current to VSS |
+| p+ diffusion only | a current from VDD |
+| both | towards the other rail from its level |
+| neither (a gate-only net) | both ways, as two node-conditions |
+
+The critical charge comes from a bisection on a logarithmic scale. It strikes 64 fC first, and a node that holds there is reported as above 64 fC. Otherwise it halves the octaves between the smallest charge that upset and the largest that held (0.25 fC until one has) until they are within 5 % of the upper one, which takes seven more strikes, and one at 0.25 fC where nothing below has held. The critical charge is the smallest charge that upset. The bisection takes the diffusion kinds from the layout, through KLayout's LayoutToNetlist with the internal nets named by comparison with the schematic (`sg13seq/diffusion.py`), and the level of a net with both kinds from a switch-level evaluation of the schematic in the held state (`sg13seq/switchlevel.py`).
+
+A second, independent run checks every node-condition. It strikes fixed charges from 64 fC down by halves until one holds, and then down by quarter octaves (19 % steps) from the smallest that upset. Its bracket is the largest charge that held and the smallest that upset. It takes the diffusion kinds from the extracted netlist's device terminals and the level from the node voltage that it measures in an unstruck window before its strikes, so a wrong direction in either run shows up. A critical charge outside the sweep's bracket widened by 5 % is a cross-check miss.
+
+All strikes of a condition run in one single-threaded ngspice process, in its control loop with `alterparam`, after a transient that loads the state and seeds every node of an operating point. The sweep is one process for each cell and corner. The held state is checked by the unstruck window, in which Q must keep its value. ngspice's step is held at 10 ps. At 20 ps the critical charge of net6 of sg13g2_dfrbp_1 moved from between 10.0 and 10.5 fC to between 11 and 12 fC, in a trial deck at the typical corner that we did not keep.
+
+### Results
+
+The target is a lowest critical charge at least as high as that of the nearest shipped flop at both corners. The report lists the five lowest node-conditions of every cell and flop, and these are the lowest ones from the study in the CI run of RUNA.
+
+| cell | corner | lowest node-condition | critical charge, fC | nearest shipped flop, its lowest | critical charge, fC | margin, fC |
+|---|---|---|---|---|---|---|
+| sg13seq_dfsbp_1 | typ_1p20V_25C | m, CLK high, 0 stored | 9.11 | sg13g2_dfrbp_1, net6, CLK high, 0 stored | 10.4 | −1.26 |
+| sg13seq_dfsbp_1 | slow_1p08V_125C | m, CLK high, 0 stored | 7.34 | sg13g2_dfrbp_1, net6, CLK high, 0 stored | 8.35 | −1.02 |
+| sg13seq_edfrbp_1 | typ_1p20V_25C | m, CLK high, 0 stored, E low | 10.4 | sg13g2_dfrbp_1, net6, CLK high, 0 stored | 10.4 | 0 |
+| sg13seq_edfrbp_1 | slow_1p08V_125C | m, CLK high, 0 stored, E low | 8.35 | sg13g2_dfrbp_1, net6, CLK high, 0 stored | 8.35 | 0 |
+| sg13seq_sdfsbp_1 | typ_1p20V_25C | m, CLK high, 0 stored, SCE low | 9.51 | sg13g2_sdfrbp_1, net6, CLK high, 0 stored, SCE low | 10.4 | −0.861 |
+| sg13seq_sdfsbp_1 | slow_1p08V_125C | m, CLK high, 0 stored, SCE low | 7.66 | sg13g2_sdfrbp_1, net6, CLK high, 0 stored, SCE low | 8.35 | −0.693 |
+
+In every cell the weakest node is the master's storage node while the master is opaque, struck to VSS with 0 stored, as in the kit's flops. sg13seq_dfsbp_1 and sg13seq_sdfsbp_1 miss the target by about 1 fC, and their rows `sg13seq:spec:qcrit_dfsbp_1` and `sg13seq:spec:qcrit_sdfsbp_1` in `signoff/pending` carry the margins. sg13seq_edfrbp_1 meets it with a margin of 0. A bisection from a fixed start lands on a fixed set of charges, and its node and the kit's fell between the same two, 9.93 and 10.4 fC at the typical corner, so the true difference is within that 4.4 % step. Every node-condition of the five flops at both corners agreed with the sweep. The earlier bench on the same extracted netlist of sg13g2_dfrbp_1, with the same pulse and loads, put net6 at 9.8 to 10.0 fC at the typical corner and 7.8 to 8.0 fC at the slow one, and the study gives 10.4 and 8.35 fC there.
+
+`signoff run` judges the margins through the locked spec rows qcrit_CELL and crosscheck_CELL. For each, the bench `python -m sg13seq.upsetbench CELL` strikes the study's lowest node-condition of the cell and of its nearest shipped flop again, with bisection and sweep, on the netlist that `signoff` extracted and with its models, and prints `qcrit_margin_fc` and `crosscheck_misses`, the study's misses of that cell and corner with the bench's own.
+
+Two planted faults guard the study, and `signoff run` plants each in a copy of the project. `tests/faults/qcrit_report_largest.patch` makes the selection of the lowest node-conditions take the largest, and the test with unequal nodes in both orders fails on it. `tests/faults/pulse_polarity.patch` turns the bisection's strike on a net with both diffusion kinds towards the rail that the net sits at. Its build, `make upset-cell CELL=sg13seq_sdfsbp_1`, studies that cell again, and the sweep disagrees on 97 node-conditions at each corner, so the spec row crosscheck_sdfsbp_1 fails.
+
+`tests/test_upset.py` holds the hand check of the charge scale. A 10 fF capacitor held at VDD by a 1 GΩ resistor, whose 10 µs time constant the pulse cannot see, and read through a steep comparator, must be brought to VDD/2 by C · VDD/2 = 6.0 fC at 1.2 V. The study's bisection gives it within 10 % of that and the sweep's bracket holds it, so a factor of 2 in the pulse's scale or a strike in the wrong direction fails the test.
+
 ## Scan chain block
 
 `block/scan_chain/` is a small block in which our three cells sit beside kit logic, placed and routed by OpenROAD-flow-scripts on its ihp-sg13g2 platform. Twelve sg13seq_sdfsbp_1 form a scan chain that captures an 8-bit counter of sg13seq_edfrbp_1 with its enable, and four sg13seq_dfsbp_1 hold the counter's control. `make block` runs the flow from the repository's root into `build/block`, `make block-report` prints its figures, and `make block-bench` shifts a pattern through the routed netlist in Icarus Verilog. `signoff run` judges the routed block through `[routed]`, with the kit's DRC and LVS. Its README gives the figures and the run that made them.
@@ -313,10 +353,10 @@ Each proposed cell gets one line with its verdict and its nearest shipped flop, 
 
 Two commands do all of it, from the repository's root on a machine with the kit under `PDK_ROOT`:
 
-    make         # builds the library: a Python environment in .venv, the GDS in build/gds, CDL, LEF, Liberty and Verilog
-    make test    # runs the tests and the kit-overlap check, rebuilds and characterises everything, cross-checks it, places and routes the scan chain block, runs the sign-off and prints signoff/pending
+    make         # builds the library: a Python environment in .venv, the GDS in build/gds, CDL, LEF, Liberty, Verilog and the upset report
+    make test    # runs the tests and the kit-overlap check, rebuilds and characterises everything, runs the upset study, cross-checks the tables, places and routes the scan chain block, runs the sign-off and prints signoff/pending
 
-`make` also copies the freshly built CDL, LEF, Liberty, Verilog and `tech/devices.toml` into the committed folders. `make cell CELL=sg13seq_dfsbp_1` rebuilds one cell's GDS, CDL and LEF and nothing else. `make characterise` needs the extracted netlists that `make extract` writes. `.ci/run` is what CI runs, and it ends with the time of every stage.
+`make` also copies the freshly built CDL, LEF, Liberty, Verilog, upset report and `tech/devices.toml` into the committed folders. `make cell CELL=sg13seq_dfsbp_1` rebuilds one cell's GDS, CDL and LEF and nothing else. `make characterise` and `make upset` need the extracted netlists that `make extract` writes, and `make upset-cell CELL=NAME` studies one cell alone. `.ci/run` is what CI runs, and it ends with the time of every stage.
 
 ## Sign-off
 
@@ -330,11 +370,11 @@ The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off
 
 | folder | contents |
 |---|---|
-| sg13seq/ | the package: rule table and template check, circuit descriptions, Euler search, layout (template, strips, placement, routing grid, negotiated and exact routing, finishing), CDL, LEF and GDS writers, the characteriser with its timing roles, Liberty and Verilog writers, cross-check and kit comparison, the kit-overlap check with its table of proposed cells, the side measurement that chooses the abutment check's neighbours, and the scan chain block's bench runner and figure report |
+| sg13seq/ | the package: rule table and template check, circuit descriptions, Euler search, layout (template, strips, placement, routing grid, negotiated and exact routing, finishing), CDL, LEF and GDS writers, the characteriser with its timing roles, Liberty and Verilog writers, cross-check and kit comparison, the kit-overlap check with its table of proposed cells, the side measurement that chooses the abutment check's neighbours, the scan chain block's bench runner and figure report, and the upset study with its diffusion kinds, switch-level levels, report and signoff bench |
 | tech/ | rules.toml with the kit's rule names, measure_kit.py for the row template, mobility.sp and devices.toml for sizing |
 | cdl/, lef/, lib/, verilog/ | committed views, generated, and the flip-flop map file for Yosys in lib/ |
 | block/scan_chain/ | the scan chain block: structural Verilog, flow configuration, constraints, slack script and bench |
 | block/pin_access/ | the pin-access probe |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| tests/ | pytest tests, with inputs in tests/cases/ |
-| doc/ | design_review.rst, the project's table of review findings, and doc/review/ with the probes it cites |
+| tests/ | pytest tests, with inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | upset.md, the generated critical-charge report, design_review.rst, the project's table of review findings, and doc/review/ with the probes it cites |

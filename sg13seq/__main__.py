@@ -8,9 +8,8 @@ from pathlib import Path
 from . import cdl, circuits, gds, kitcell, lef, rules
 from .layout import build
 from .layout.route import RoutingError
+from .paths import ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
-LIBRARY = ["sg13seq_dfsbp_1", "sg13seq_edfrbp_1", "sg13seq_sdfsbp_1"]
 
 
 def build_cell(name, table):
@@ -45,7 +44,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     if arguments.command != "all" and arguments.name not in circuits.CELLS:
-        return stop(f"no cell named {arguments.name!r}, the known cells are {', '.join(sorted(circuits.CELLS))}")
+        return stop(f"unknown cell {arguments.name}, the known cells are {', '.join(sorted(circuits.CELLS))}")
 
     # The template is checked on every run, because rules.load compares only the rule
     # values and layers with the kit.
@@ -63,7 +62,7 @@ def main(argv=None):
     except rules.RulesError as error:
         return stop(error)
 
-    names = LIBRARY if arguments.command == "all" else [arguments.name]
+    names = list(circuits.CELLS) if arguments.command == "all" else [arguments.name]
     for name in names:
         try:
             build_cell(name, table)

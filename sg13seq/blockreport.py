@@ -18,11 +18,13 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import compare, kitcheck, verilog
+from . import compare, libertyfile, verilog
+from .paths import ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
-FLOW = Path("ihp-sg13g2") / "scan_chain" / "base"
-KIT_LEF = Path("platforms") / "ihp-sg13g2" / "lef" / "sg13g2_stdcell.lef"
+# OpenROAD flow platform, named after the kit
+PLATFORM = "ihp-sg13g2"
+FLOW = Path(PLATFORM) / "scan_chain" / "base"
+KIT_LEF = Path("platforms") / PLATFORM / "lef" / "sg13g2_stdcell.lef"
 OUR_LEFS = ROOT / "lef" / "sg13seq_*.lef"
 TYPICAL_LIBERTY = ROOT / "lib" / "sg13seq_typ_1p20V_25C.lib"
 OUR_PREFIX = "sg13seq_"
@@ -408,14 +410,14 @@ def look_up(library, timing, table_name, quantities, where):
     if len(tables) != 1:
         raise ReportError(f"{where}: {len(tables)} {table_name} tables, where one is expected")
     table = tables[0]
-    template_name = kitcheck.text_of(table.args[0]) if table.args else ""
-    templates = {kitcheck.text_of(group.args[0]): group
+    template_name = libertyfile.text_of(table.args[0]) if table.args else ""
+    templates = {libertyfile.text_of(group.args[0]): group
                  for group in library.get_groups("lu_table_template") if group.args}
     template = templates.get(template_name)
     if template is None:
         raise ReportError(f"{where}: {table_name} has no template {template_name!r}")
 
-    variables = [kitcheck.text_of(template.get(f"variable_{number}", "")) for number in (1, 2)]
+    variables = [libertyfile.text_of(template.get(f"variable_{number}", "")) for number in (1, 2)]
     missing = [variable for variable in variables if variable not in quantities]
     if missing:
         raise ReportError(f"{where}: {table_name} is indexed by {', '.join(missing) or 'nothing'}, "
@@ -589,8 +591,8 @@ def make_report(work_home, lefs, liberty):
 
 def parse_liberty(path):
     try:
-        return kitcheck.parse_library(path)
-    except kitcheck.CheckError as error:
+        return libertyfile.parse_library(path)
+    except libertyfile.LibertyError as error:
         raise ReportError(str(error)) from None
 
 

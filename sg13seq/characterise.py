@@ -22,11 +22,12 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import rules, timing
+from . import libertyfile, rules, timing
+from .paths import ROOT
+from .reference import CONSTRAINT_POINT
 
-ROOT = Path(__file__).resolve().parent.parent
 LIMITS_FILE = ROOT / "signoff" / "sg13seq.limits.toml"
-KIT = "ihp-sg13g2"
+KIT = rules.kit_name()
 
 # The kit's own index grids, from its lu_table_template groups, in ns and pF
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
@@ -57,6 +58,12 @@ EDGES = 4
 STEPS = 300
 FINE_STEP = 0.01
 
+# Folder of the kit's flops under the results folder
+KIT_FOLDER = "kit"
+
+# Settle time after an edge, in ns, grown at the slow corner
+SETTLE_NS = {"mos_tt": 1.0, "mos_ss": 1.6}
+
 
 class CharacteriseError(Exception):
     pass
@@ -71,8 +78,12 @@ class Corner:
 
     @property
     def settle(self):
-        """Time for the outputs to settle after an edge, in ns, grown at the slow corner."""
-        return 1.0 if self.section == "mos_tt" else 1.6
+        """Time for the outputs to settle after an edge, in ns, by process section."""
+        try:
+            return SETTLE_NS[self.section]
+        except KeyError:
+            raise CharacteriseError(f"corner {self.name}: no settle time for the process section {self.section}; "
+                                    f"the known sections are {', '.join(SETTLE_NS)}") from None
 
 
 def corners(limits_file=LIMITS_FILE):
@@ -470,6 +481,20 @@ def run_deck(text, folder, label):
     return Outcome(values, runs, cpu, wall)
 
 
+@dataclass(frozen=True)
+class Pulse:
+    """One series of pulse-width searches: a pulse on `pin` to `level` and back, which must
+    leave `stored` after the data was set to `levels` over a state loaded from `prior_levels`."""
+    name: str
+    index: int
+    pin: str
+    level: int
+    prior_levels: dict
+    levels: dict
+    clock_high: int
+    stored: int
+
+
 def levels_of(case_levels):
     return dict(case_levels)
 
@@ -477,11 +502,11 @@ def levels_of(case_levels):
 class Plan:
     """Every job of one cell at one corner."""
 
-    def __init__(self, cell, corner, cells_file=timing.CELLS_FILE, netlist=None):
+    def __init__(self, cell, corner, cells_file=timing.CELLS_FILE, netlist=None, description=None):
         self.cell = cell
         self.netlist = netlist
         self.corner = corner
-        self.timing = timing.describe(cell, cells_file)
+        self.timing = description or timing.describe(cell, cells_file)
         self.inputs = list(self.timing.inputs)
         self.outputs = ["Q", "Q_N"]
         self.vdd = corner.vdd
@@ -656,12 +681,13 @@ class Plan:
                     searches += 1
         return program, searches
 
-    def constraint_job(self, pin):
+    def constraint_job(self, pin, points=None):
         program, searches = [], 0
         for level, edge in ((1, "rise"), (0, "fall")):
             for kind, before_clock in (("setup", True), ("hold", False)):
                 cases = self.timing.capture_cases(pin, level, before_clock)
-                lines, count = self.constraint_searches(f"{kind}{edge}", pin, level, before_clock, cases)
+                lines, count = self.constraint_searches(f"{kind}{edge}", pin, level, before_clock, cases,
+                                                        points=points)
                 program += lines
                 searches += count
         return Job(self.cell, self.corner, f"constraint_{pin}", self.inputs, self.outputs, program,
@@ -684,47 +710,60 @@ class Plan:
 
     # Minimum pulse widths
 
-    def pulse_job(self):
-        """Narrowest pulses with which the flop still takes its new value."""
-        program, searches = [], 0
+    def pulses(self):
+        """Every pulse-width search series, each one pulse on one pin towards one stored value.
+
+        A clock pulse is searched storing each value, because the narrowest pulse differs
+        between them by a few picoseconds and either may be the larger. An asynchronous
+        pulse is searched at each clock level against the opposite stored value only, as a
+        pulse that leaves the state unchanged has no failing width."""
         clock = self.timing.clock
-        pulses = [("clockhigh", clock, 1, 0, self.timing.load_case(0), self.timing.load_case(1), 0, 1),
-                  ("clocklow", clock, 0, 1, self.timing.load_case(0), self.timing.load_case(1), 1, 1)]
+        found = []
+        for stored in (0, 1):
+            prior, levels = self.timing.load_case(1 - stored), self.timing.load_case(stored)
+            found += [Pulse("clockhigh", stored, clock, 1, prior, levels, 0, stored),
+                      Pulse("clocklow", stored, clock, 0, prior, levels, 1, stored)]
         for entry in self.timing.asyncs:
             case = self.timing.async_case(entry)
             for clock_level in (0, 1):
-                pulses.append((f"async{clock_level}", entry.pin, entry.active, 1 - entry.active,
-                               self.timing.load_case(1 - entry.forces), levels_of(case.levels), clock_level,
-                               entry.forces))
-        for name, pin, level, back, prior_levels, levels, clock_high, stored in pulses:
+                found.append(Pulse(f"async{clock_level}", 0, entry.pin, entry.active,
+                                   self.timing.load_case(1 - entry.forces), levels_of(case.levels), clock_level,
+                                   entry.forces))
+        return found
+
+    def pulse_job(self):
+        """Narrowest pulses with which the flop still takes its new value."""
+        program, searches = [], 0
+        for pulse in self.pulses():
             results = {}
             for i, slew in enumerate(CONSTRAINT_SLEWS):
                 r = ramp(slew)
                 high = self.corner.settle + r
                 at = SETTING + QUIET + r / 2
                 stop = at + r / 2 + self.corner.settle
-                waves = self.waves(prior_levels, levels, clock_high=clock_high)
-                waves.edge(pin, at, r, level)
-                waves.edge(pin, at + high, r, back)
+                waves = self.waves(pulse.prior_levels, pulse.levels, clock_high=pulse.clock_high)
+                waves.edge(pulse.pin, at, r, pulse.level)
+                waves.edge(pulse.pin, at + high, r, 1 - pulse.level)
                 fixed = waves.parameters(stop)
-                moving_name = parameter(pin, "t", EDGES)
+                moving_name = parameter(pulse.pin, "t", EDGES)
                 if fixed.pop(moving_name) != at + high:
-                    raise CharacteriseError(f"{self.cell}: the pulse of {pin} does not end on its last edge")
-                check = Check(stored, True, at, at - r / 2, pushout=False)
+                    raise CharacteriseError(f"{self.cell}: the pulse of {pulse.pin} does not end on its last edge")
+                check = Check(pulse.stored, True, at, at - r / 2, pushout=False)
                 guess, step = warm_start(results, i, 0, default=0.1)
-                label = f"{name}.0.{i}.0"
+                label = f"{pulse.name}.{pulse.index}.{i}.0"
                 search = Search(label, fixed, {moving_name: (at, 1)}, stop, check, 0.001, high, guess, step,
                                 grow=at + r / 2 + self.corner.settle)
                 program += search.program(self.vdd)
-                results[(i, 0)] = f"const.{name}x{i}"
+                results[(i, 0)] = f"const.{pulse.name}{pulse.index}x{i}"
                 program.append(f"let {results[(i, 0)]} = const.pass")
                 searches += 1
         return Job(self.cell, self.corner, "pulse", self.inputs, self.outputs, program, searches=searches)
 
     # Pin capacitance, passive energy and leakage
 
-    def static_job(self):
-        """Each input toggled where the outputs stay, and the supply current of every state."""
+    def static_job(self, toggled=None, loading=QUIET):
+        """Each input, or each of `toggled`, toggled where the outputs stay, and the supply current of every
+        state, loaded for `loading` after the inputs are set."""
         program, times = [], {}
         if self.netlist is None:
             raise CharacteriseError(f"{self.cell}: the leakage states need the extracted netlist")
@@ -736,6 +775,8 @@ class Plan:
                 toggles.append((pin, clock_level, self.timing.load_case(0), 0))
         for entry in self.timing.asyncs:
             toggles.append((entry.pin, 0, self.timing.load_case(entry.forces), entry.forces))
+        if toggled is not None:
+            toggles = [toggle for toggle in toggles if toggle[0] in toggled]
         for pin, clock_level, levels, stored in toggles:
             for i, slew in enumerate(SLEWS):
                 r = ramp(slew)
@@ -763,7 +804,7 @@ class Plan:
         # so the leakage of each state is an operating point seeded with every node voltage at
         # the end of a transient that loads the state, rather than a current read in that transient.
         for state, stored in self.states():
-            stop = SETTING + QUIET
+            stop = SETTING + loading
             waves = self.waves(self.timing.load_case(stored),
                                {pin: level for pin, level in state.items() if pin != clock},
                                clock_high=bool(state[clock]))
@@ -806,6 +847,28 @@ class Plan:
         for pin in self.timing.data + self.timing.selects:
             found.append(self.constraint_job(pin))
         return found
+
+
+class KitPlan(Plan):
+    """The part of the plan that the comparison with one of the kit's flops quotes.
+
+    Clock to Q and Q_N is run over the whole grid, setup and hold of the data pin at the
+    constraint point only, and of the static job only the clock toggles and the leakage
+    states. The pin roles come from the kit's Liberty rather than from our cell table."""
+
+    DATA = "D"
+
+    def __init__(self, cell, corner, description, netlist=None):
+        super().__init__(cell, corner, netlist=netlist, description=description)
+        if self.DATA not in self.timing.data:
+            raise CharacteriseError(f"{cell}: {self.DATA} is not a data pin, so its setup cannot be compared")
+
+    def jobs(self):
+        # At the slow corner sg13g2_sdfrbp_1 had not settled 0.4 ns after its scan inputs
+        # were set, and the operating point seeded from there lost the stored value, so each
+        # state is loaded for one settle time more. Only the seed of the operating point changes.
+        return [self.clock_job(), self.constraint_job(self.DATA, points={CONSTRAINT_POINT}),
+                self.static_job(toggled=[self.timing.clock], loading=QUIET + self.corner.settle)]
 
 
 # Tables from the job results
@@ -860,16 +923,22 @@ def search_table(values, prefix, cases, size=4):
     return worse(*tables)
 
 
-def assemble(plan, jobs, outcomes):
-    """The Liberty tables of one cell at one corner, from its job outcomes."""
-    vdd = plan.vdd
-    by_name = {job.name: (job, outcome) for job, outcome in zip(jobs, outcomes)}
-    cell = {"name": plan.cell, "inputs": plan.inputs, "outputs": plan.outputs, "arcs": {}, "constraints": {},
-            "pulse": {}, "capacitance": {}, "passive": {}, "leakage": []}
+def pulse_widths(values, names, cases):
+    """Pulse widths by pin slew, the worse of every named series and case at each point."""
+    rows = [[values[(f"{name}.{index}.{i}.0", "value")] for i in range(len(CONSTRAINT_SLEWS))]
+            for name in names for index in range(cases)]
+    return worse(*rows)
 
-    # Clock to Q and Q_N
-    job, outcome = by_name["clock"]
-    values = outcome.values
+
+def point_value(values, prefix, cases, point):
+    """One constraint at one grid point, the worse of the cases."""
+    i, j = point
+    return worse(*[values[(f"{prefix}.{index}.{i}.{j}", "value")] for index in range(cases)])
+
+
+def clock_arcs(plan, job, values):
+    """Delay, slew and energy tables of the clock to Q and Q_N, keyed by output and clock."""
+    vdd = plan.vdd
     arcs = {node: {key: [[0.0] * len(LOADS) for _ in SLEWS] for key in
                    ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")}
             for node in plan.outputs}
@@ -888,8 +957,49 @@ def assemble(plan, jobs, outcomes):
                 table["cell_fall"][i][j], table["fall_transition"][i][j] = down
                 table["rise_power"][i][j] = rise if up_event == 1 else fall
                 table["fall_power"][i][j] = fall if up_event == 1 else rise
-    for node in plan.outputs:
-        cell["arcs"][(node, plan.timing.clock)] = {"type": "rising_edge", "sense": "non_unate", **arcs[node]}
+    return {(node, plan.timing.clock): {"type": "rising_edge", "sense": "non_unate", **arcs[node]}
+            for node in plan.outputs}
+
+
+def static_figures(plan, job, values):
+    """Pin capacitance, passive energy and the leakage of every state."""
+    vdd = plan.vdd
+    capacitance, passive, leakage = {}, {}, []
+    for label in sorted({label.rpartition(".")[0] for label, _ in values if label.startswith("toggle.")}):
+        _, pin, clock_level = label.split(".")
+        rises, falls, charges = [], [], []
+        for i in range(len(SLEWS)):
+            point = f"{label}.{i}"
+            start = job.times[point][4]
+            up, down = (1, 2) if start == 0 else (2, 1)
+            rises.append(energy(values, point, up, vdd, LOADS[0]))
+            falls.append(energy(values, point, down, vdd, LOADS[0]))
+            # the source's current is negative while it charges the pin
+            charges.append((-values[(point, f"c{up}")] / vdd * 1e12, values[(point, f"c{down}")] / vdd * 1e12))
+        when = None if clock_level == "x" else (plan.timing.clock if clock_level == "1" else f"!{plan.timing.clock}")
+        passive.setdefault(pin, []).append({"when": when, "rise": rises, "fall": falls})
+        middle = charges[len(charges) // 2]
+        if pin not in capacitance or clock_level == "0":
+            capacitance[pin] = middle
+    for (label, name), value in sorted(values.items()):
+        if label.startswith("leak."):
+            _, bits, stored = label.split(".")
+            terms = [pin if bit == "1" else f"!{pin}" for pin, bit in zip(plan.inputs, bits)]
+            terms += ["Q", "!Q_N"] if stored == "1" else ["!Q", "Q_N"]
+            leakage.append({"when": "&".join(terms), "value": -vdd * value * 1e12})
+    return capacitance, passive, leakage
+
+
+def assemble(plan, jobs, outcomes):
+    """The Liberty tables of one cell at one corner, from its job outcomes."""
+    vdd = plan.vdd
+    by_name = {job.name: (job, outcome) for job, outcome in zip(jobs, outcomes)}
+    cell = {"name": plan.cell, "inputs": plan.inputs, "outputs": plan.outputs, "arcs": {}, "constraints": {},
+            "pulse": {}, "capacitance": {}, "passive": {}, "leakage": []}
+
+    # Clock to Q and Q_N
+    job, outcome = by_name["clock"]
+    cell["arcs"].update(clock_arcs(plan, job, outcome.values))
 
     # Asynchronous pins to Q and Q_N
     for entry in plan.timing.asyncs:
@@ -938,37 +1048,42 @@ def assemble(plan, jobs, outcomes):
 
     # Pulse widths
     values = by_name["pulse"][1].values
-    width = lambda name: [values[(f"{name}.0.{i}.0", "value")] for i in range(len(CONSTRAINT_SLEWS))]
-    cell["pulse"][plan.timing.clock] = {"rise": width("clockhigh"), "fall": width("clocklow")}
+    cell["pulse"][plan.timing.clock] = {"rise": pulse_widths(values, ["clockhigh"], 2),
+                                        "fall": pulse_widths(values, ["clocklow"], 2)}
     for entry in plan.timing.asyncs:
         edge = "fall" if entry.active == 0 else "rise"
-        cell["pulse"][entry.pin] = {edge: worse(width("async0"), width("async1"))}
+        cell["pulse"][entry.pin] = {edge: pulse_widths(values, ["async0", "async1"], 1)}
 
     # Capacitance, passive energy and leakage
     job, outcome = by_name["static"]
-    values = outcome.values
-    for label in sorted({label.rpartition(".")[0] for label, _ in values if label.startswith("toggle.")}):
-        _, pin, clock_level = label.split(".")
-        rises, falls, charges = [], [], []
-        for i in range(len(SLEWS)):
-            point = f"{label}.{i}"
-            start = job.times[point][4]
-            up, down = (1, 2) if start == 0 else (2, 1)
-            rises.append(energy(values, point, up, vdd, LOADS[0]))
-            falls.append(energy(values, point, down, vdd, LOADS[0]))
-            # the source's current is negative while it charges the pin
-            charges.append((-values[(point, f"c{up}")] / vdd * 1e12, values[(point, f"c{down}")] / vdd * 1e12))
-        when = None if clock_level == "x" else (plan.timing.clock if clock_level == "1" else f"!{plan.timing.clock}")
-        cell["passive"].setdefault(pin, []).append({"when": when, "rise": rises, "fall": falls})
-        middle = charges[len(charges) // 2]
-        if pin not in cell["capacitance"] or clock_level == "0":
-            cell["capacitance"][pin] = middle
-    for (label, name), value in sorted(values.items()):
-        if label.startswith("leak."):
-            _, bits, stored = label.split(".")
-            terms = [pin if bit == "1" else f"!{pin}" for pin, bit in zip(plan.inputs, bits)]
-            terms += ["Q", "!Q_N"] if stored == "1" else ["!Q", "Q_N"]
-            cell["leakage"].append({"when": "&".join(terms), "value": -vdd * value * 1e12})
+    cell["capacitance"], cell["passive"], cell["leakage"] = static_figures(plan, job, outcome.values)
+    return cell
+
+
+def assemble_kit(plan, jobs, outcomes):
+    """The comparison's figures of one of the kit's flops at one corner, from its job outcomes.
+
+    The arcs, capacitance and leakage have the shape that `assemble` gives them, and each
+    constraint is the one value at the constraint point, which the file names."""
+    by_name = {job.name: (job, outcome) for job, outcome in zip(jobs, outcomes)}
+    cell = {"name": plan.cell, "plan": "kit", "inputs": plan.inputs, "outputs": plan.outputs,
+            "constraint_point": list(CONSTRAINT_POINT)}
+
+    job, outcome = by_name["clock"]
+    cell["arcs"] = clock_arcs(plan, job, outcome.values)
+
+    pin = plan.DATA
+    values = by_name[f"constraint_{pin}"][1].values
+    entry = {}
+    for kind in ("setup", "hold"):
+        entry[f"{kind}_rising"] = {}
+        for level, edge in ((1, "rise"), (0, "fall")):
+            cases = len(plan.timing.capture_cases(pin, level, kind == "setup"))
+            entry[f"{kind}_rising"][edge] = point_value(values, f"{kind}{edge}", cases, CONSTRAINT_POINT)
+    cell["constraints"] = {pin: entry}
+
+    job, outcome = by_name["static"]
+    cell["capacitance"], cell["passive"], cell["leakage"] = static_figures(plan, job, outcome.values)
     return cell
 
 
@@ -1001,14 +1116,30 @@ def run_pool(plans, netlists, folder, workers):
     return outcomes
 
 
+def kit_descriptions(names):
+    """The pin roles of the kit's flops, from the kit's Liberty."""
+    if not names:
+        return {}
+    try:
+        path = libertyfile.kit_liberty()
+        cells = libertyfile.read_liberty(path)
+    except libertyfile.LibertyError as error:
+        raise CharacteriseError(str(error)) from None
+    return {name: timing.describe_kit(name, path, cells) for name in names}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sg13seq.characterise")
-    parser.add_argument("--cells", nargs="+", required=True)
+    parser.add_argument("--cells", nargs="+", default=[], help="our cells, with the full plan")
+    parser.add_argument("--kit-flops", nargs="+", default=[],
+                        help="the kit's flops, with only what the comparison quotes, into OUT/kit")
     parser.add_argument("--corners", nargs="+", default=None)
     parser.add_argument("--netlists", type=Path, default=ROOT / "build" / "extracted")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "characterise")
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     arguments = parser.parse_args(argv)
+    if not arguments.cells and not arguments.kit_flops:
+        parser.error("name at least one cell with --cells or --kit-flops")
 
     try:
         known = corners()
@@ -1016,12 +1147,21 @@ def main(argv=None):
         unknown = [name for name in chosen if name not in known]
         if unknown:
             raise CharacteriseError(f"unknown corner {', '.join(unknown)}; the corners are {', '.join(known)}")
+        everything = arguments.cells + arguments.kit_flops
+        twice = sorted({cell for cell in everything if everything.count(cell) > 1})
+        if twice:
+            raise CharacteriseError(f"{', '.join(twice)} named more than once")
         netlists = {}
-        for cell in arguments.cells:
+        for cell in everything:
             netlists[cell] = arguments.netlists / f"{cell}.spice"
             if not netlists[cell].is_file():
                 raise CharacteriseError(f"there is no extracted netlist {netlists[cell]}")
-        plans = [Plan(cell, known[name], netlist=netlists[cell]) for name in chosen for cell in arguments.cells]
+        descriptions = kit_descriptions(arguments.kit_flops)
+        plans = []
+        for name in chosen:
+            plans += [Plan(cell, known[name], netlist=netlists[cell]) for cell in arguments.cells]
+            plans += [KitPlan(cell, known[name], descriptions[cell], netlist=netlists[cell])
+                      for cell in arguments.kit_flops]
         started = time.monotonic()
         outcomes = run_pool(plans, netlists, arguments.out / "runs", max(1, arguments.workers))
         wall = time.monotonic() - started
@@ -1029,10 +1169,17 @@ def main(argv=None):
             names = [name for (cell, corner, name) in outcomes if cell == plan.cell and corner == plan.corner.name]
             jobs = [outcomes[(plan.cell, plan.corner.name, name)][0] for name in names]
             results = [outcomes[(plan.cell, plan.corner.name, name)][1] for name in names]
-            cell = assemble(plan, jobs, results)
+
+            # The kit's results go in a folder of their own, because the cross-check takes
+            # every file of a corner's folder for one of our cells.
+            if isinstance(plan, KitPlan):
+                cell = assemble_kit(plan, jobs, results)
+                target = arguments.out / KIT_FOLDER / plan.corner.name / f"{plan.cell}.json"
+            else:
+                cell = assemble(plan, jobs, results)
+                target = arguments.out / plan.corner.name / f"{plan.cell}.json"
             figures = stage_figures(results)
             cell["figures"] = figures
-            target = arguments.out / plan.corner.name / f"{plan.cell}.json"
             target.parent.mkdir(parents=True, exist_ok=True)
             target.write_text(json.dumps(serialisable(cell), indent=1, sort_keys=True))
             for job, result in sorted(zip(jobs, results), key=lambda pair: pair[0].name):

@@ -9,10 +9,11 @@ and the other way round, so that every column carries one net on both of its gat
 
 import math
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from .paths import CELLS_FILE, ROOT
+
 DEVICES_FILE = ROOT / "tech" / "devices.toml"
 
 POWER = "VDD"
@@ -72,7 +73,6 @@ class Cell:
     outputs: list
     inputs: list
     stages: list
-    function: dict = field(default_factory=dict)
     # Extra routing room at each boundary between stages, in contacted gate pitches.
     spacing: list = None
 
@@ -293,12 +293,9 @@ def dfsbp_1(build):
     ]
     return Cell(
         name="sg13seq_dfsbp_1",
-        outputs=["Q", "Q_N"],
-        inputs=["CLK", "D", "SET_B"],
+        **pins("sg13seq_dfsbp_1"),
         stages=stages,
         spacing=[1, 0, 0, 3, 2, 0, 1, 1, 0],
-        function={"clocked_on": "CLK", "next_state": "D", "preset": "!SET_B",
-                  "Q": "IQ", "Q_N": "IQN"},
     )
 
 
@@ -327,11 +324,8 @@ def edfrbp_1(build):
     ]
     return Cell(
         name="sg13seq_edfrbp_1",
-        outputs=["Q", "Q_N"],
-        inputs=["CLK", "D", "E", "RESET_B"],
+        **pins("sg13seq_edfrbp_1"),
         stages=stages,
-        function={"clocked_on": "CLK", "next_state": "(D&E)|(IQ&!E)", "clear": "!RESET_B",
-                  "Q": "IQ", "Q_N": "IQN"},
         spacing=[0, 2, 2, 2, 2, 2, 1, 0, 0, 1, 0],
     )
 
@@ -358,13 +352,23 @@ def sdfsbp_1(build):
     ]
     return Cell(
         name="sg13seq_sdfsbp_1",
-        outputs=["Q", "Q_N"],
-        inputs=["CLK", "D", "SCD", "SCE", "SET_B"],
+        **pins("sg13seq_sdfsbp_1"),
         stages=stages,
-        function={"clocked_on": "CLK", "next_state": "(SCD&SCE)|(D&!SCE)", "preset": "!SET_B",
-                  "Q": "IQ", "Q_N": "IQN"},
         spacing=[1, 1, 2, 1, 0, 2, 0, 0, 0, 0, 0],
     )
+
+
+def pins(name, cells_file=CELLS_FILE):
+    """A drawn cell's outputs and inputs, in port order, from the table of proposed cells,
+    which also holds its function."""
+    try:
+        with open(cells_file, "rb") as handle:
+            entry = tomllib.load(handle)[name]
+        return {"outputs": list(entry["outputs"]), "inputs": list(entry["inputs"])}
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CircuitError(f"the cell table {cells_file} cannot be read: {error}") from error
+    except KeyError as error:
+        raise CircuitError(f"the cell table {cells_file} has no {error.args[0]} for {name}") from None
 
 
 CELLS = {

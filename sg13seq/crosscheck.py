@@ -19,14 +19,13 @@ from pathlib import Path
 import numpy as np
 
 from . import characterise, rules, timing
+from .paths import ROOT
+from .reference import CONSTRAINT_POINT, DELAY_POINT, PULSE_POINT
 
-ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ("setup", "hold", "recovery", "removal", "pulse", "energy")
 
-# Table points compared, as indices into the characteriser's grids
-CONSTRAINT_POINT = (1, 1)
-PULSE_POINT = 1
-ENERGY_POINTS = ((3, 3), (3, 0))
+# Energy points compared, as indices into the characteriser's grids, at the smallest load as well
+ENERGY_POINTS = (DELAY_POINT, (DELAY_POINT[0], 0))
 LOAD_SPREAD = (3, 0, 6)
 
 # Agreement
@@ -548,15 +547,17 @@ class CellChecks:
 
     # Minimum pulse widths
 
-    def pulse_check(self, figure, pin, edge, level, prior, levels, stored, clock_levels):
+    def pulse_check(self, figure, pin, edge, level, cases):
+        """Both widths of one pulse under each case (label, prior, levels, stored, clock level).
+        The table keeps the worst case, so every case must pass above it and one fail below."""
         value = self.number("pulse", pin, edge, PULSE_POINT)
         ramp = full_ramp(characterise.CONSTRAINT_SLEWS[PULSE_POINT])
         delta = margin(value)
         conditions = []
-        for clock_level in clock_levels:
+        for label, prior, levels, stored, clock_level in cases:
             benches = {}
             for role, width in (("above", value + delta), ("below", value - delta)):
-                suffix = "" if len(clock_levels) == 1 else f".clk{clock_level}"
+                suffix = f".{label.replace('=', '')}" if label else ""
                 bench = self.prepared(f"pulse.{pin}.{edge}{suffix}.{role}", prior, levels,
                                       clock_high=bool(clock_level))
                 at = bench.ready + ramp / 2
@@ -566,22 +567,24 @@ class CellChecks:
                 if width > 0:
                     bench.marks = {"edges": [(pin, at, bool(level)), (pin, at + width, not level)]}
                 benches[role] = bench
-            label = f"{self.roles.clock}={clock_level}" if len(clock_levels) > 1 else ""
             expectation = Expectation(stored, True, at - ramp / 2, pushout=False)
             conditions.append(Condition(label, expectation, benches, pin))
         return LimitCheck(figure, str(PULSE_POINT), value, conditions)
 
     def pulse_checks(self):
         clock = self.roles.clock
-        high = self.roles.load_case(1)
-        found = [self.pulse_check(f"pulse {clock} high", clock, "rise", 1, 0, high, 1, (0,)),
-                 self.pulse_check(f"pulse {clock} low", clock, "fall", 0, 0, high, 1, (1,))]
+        stores = [(f"Q={stored}", 1 - stored, self.roles.load_case(stored), stored) for stored in (0, 1)]
+        found = [self.pulse_check(f"pulse {clock} high", clock, "rise", 1,
+                                  [(label, prior, levels, stored, 0) for label, prior, levels, stored in stores]),
+                 self.pulse_check(f"pulse {clock} low", clock, "fall", 0,
+                                  [(label, prior, levels, stored, 1) for label, prior, levels, stored in stores])]
         for entry in self.roles.asyncs:
             case = self.roles.async_case(entry)
             edge = "fall" if entry.active == 0 else "rise"
             name = "low" if entry.active == 0 else "high"
-            found.append(self.pulse_check(f"pulse {entry.pin} {name}", entry.pin, edge, entry.active,
-                                          1 - entry.forces, dict(case.levels), entry.forces, (0, 1)))
+            cases = [(f"{clock}={clock_level}", 1 - entry.forces, dict(case.levels), entry.forces, clock_level)
+                     for clock_level in (0, 1)]
+            found.append(self.pulse_check(f"pulse {entry.pin} {name}", entry.pin, edge, entry.active, cases))
         return found
 
     # Internal energy of the clock-to-Q rise
@@ -779,7 +782,9 @@ def main(argv=None):
     corner = known[arguments.corner]
     try:
         cells = arguments.cells or list_cells(arguments.results, corner)
-    except CrossCheckError as error:
+        for cell in cells:
+            timing.describe(cell, arguments.cells_file)
+    except (CrossCheckError, timing.TimingError) as error:
         print(f"crosscheck: {error}", file=sys.stderr)
         return 2
 

@@ -83,7 +83,7 @@ def read_cell(gds_path, cell_name):
     except RuntimeError as error:
         raise DiffusionError(f"{gds_path} can't be read: {first_line(error)}") from error
     if not layout.has_cell(cell_name):
-        raise DiffusionError(f"cell {cell_name} is not in {gds_path}")
+        raise DiffusionError(f"unknown cell {cell_name}, {gds_path} does not hold it")
     cell = layout.cell(cell_name)
 
     # flattened so that the layout netlist is a single circuit
@@ -197,7 +197,7 @@ def read_schematic(schematic_path, cell_name):
         raise DiffusionError(f"{schematic_path} can't be read: {first_line(error)}") from error
     circuit = netlist.circuit_by_name(cell_name)
     if circuit is None:
-        raise DiffusionError(f"cell {cell_name} is not in {schematic_path}")
+        raise DiffusionError(f"unknown cell {cell_name}, {schematic_path} does not hold it")
 
     # The kit's schematic holds the whole library, so everything but this cell goes.
     netlist.flatten()
@@ -339,7 +339,7 @@ def netlist_kinds(netlist_path, cell):
                                  f"is not known here: {statement}")
 
     if kinds is None:
-        raise DiffusionError(f"cell {cell} is not in {netlist_path}")
+        raise DiffusionError(f"unknown cell {cell}, {netlist_path} does not hold it")
     if inside:
         raise DiffusionError(f"the subcircuit {cell} in {netlist_path} has no .ends")
     if not any(kinds.values()):

@@ -61,7 +61,7 @@ def read_cell(gds_path, cell_name):
     layout = read_layout(gds_path)
     cell = layout.cell(cell_name)
     if cell is None:
-        raise KitError(f"cell {cell_name} is not in {gds_path}")
+        raise KitError(f"unknown cell {cell_name}, {gds_path} does not hold it")
     return layout, cell
 
 
@@ -281,7 +281,7 @@ def row_profiles(gds_path, layers, height, names=None):
         for name in names:
             cell = layout.cell(name)
             if cell is None:
-                raise KitError(f"cell {name} is not in {gds_path}")
+                raise KitError(f"unknown cell {name}, {gds_path} does not hold it")
             cells.append(cell)
     return [profile(layout, cell, layers) for cell in sorted(cells, key=lambda cell: cell.name)]
 

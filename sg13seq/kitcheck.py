@@ -9,33 +9,16 @@ truth tables, so two ways of writing one function count as the same function.
 
 import argparse
 import itertools
-import os
-import re
 import sys
 import tomllib
-from collections import Counter
 from dataclasses import dataclass, field
-from functools import cached_property
 from pathlib import Path
 
-from liberty.parser import ExceptionWithLineNum, LibertyParserError, parse_liberty
+from .expression import ExpressionError, variable_values
+from .libertyfile import (FUNCTIONS, PRESET_VALUES, PRESET_VARIABLES, REQUIRED, Cell, LibertyError, drive_of,
+                          kit_liberty, read_liberty)
+from .paths import CELLS_FILE
 
-CELLS_FILE = Path(__file__).resolve().parent / "cells.toml"
-
-DEFAULT_KIT = "ihp-sg13g2"
-KITS = {
-    "ihp-sg13g2": Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"),
-}
-
-# Sequential groups
-SEQUENTIAL = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
-FUNCTIONS = {
-    "ff": ("clocked_on", "next_state", "clear", "preset", "clocked_on_also", "next_state_also"),
-    "latch": ("enable", "data_in", "clear", "preset", "enable_also", "data_in_also"),
-}
-REQUIRED = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
-PRESET_VARIABLES = ("clear_preset_var1", "clear_preset_var2")
-PRESET_VALUES = ("L", "H", "N", "T", "X")
 
 # Proposed-cell table keys
 CELL_KEYS = ("drive", "nearest", "inputs", "outputs")
@@ -45,195 +28,7 @@ class CheckError(Exception):
     pass
 
 
-# Boolean expressions
-
-TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_]\w*(?:\[\d+\])?)|(?P<constant>[01])(?!\w)|(?P<operator>[!'&*|+^()]))")
-OPERAND_START = ("name", "constant", "(", "!")
-
-
-def tokenize(text):
-    tokens = []
-    position = 0
-    while text[position:].strip():
-        match = TOKEN.match(text, position)
-        if not match:
-            where = len(text) - len(text[position:].lstrip())
-            raise CheckError(f"bad character {text[where]!r} at position {where} in {text!r}")
-        if match["name"]:
-            tokens.append(("name", match["name"]))
-        elif match["constant"]:
-            tokens.append(("constant", int(match["constant"])))
-        else:
-            tokens.append((match["operator"], None))
-        position = match.end()
-    return tokens
-
-
-class ExpressionParser:
-    """Liberty precedence, from tightest: ! and postfix ', then ^, then AND, then OR.
-    AND is written &, * or by juxtaposition, and OR is written | or +."""
-
-    def __init__(self, text, names):
-        self.text = text
-        self.names = names
-        self.tokens = tokenize(text)
-        self.position = 0
-
-    def peek(self):
-        return self.tokens[self.position][0] if self.position < len(self.tokens) else None
-
-    def take(self):
-        token = self.tokens[self.position]
-        self.position += 1
-        return token
-
-    @staticmethod
-    def describe(token):
-        kind, value = token
-        return kind if value is None else str(value)
-
-    def fail(self, problem):
-        raise CheckError(f"{problem} in {self.text!r}")
-
-    def parse(self):
-        if not self.tokens:
-            self.fail("empty expression")
-        tree = self.disjunction()
-        if self.peek() == ")":
-            self.fail("unbalanced parenthesis")
-        if self.peek() is not None:
-            self.fail(f"unexpected {self.describe(self.take())!r}")
-        return tree
-
-    def disjunction(self):
-        tree = self.conjunction()
-        while self.peek() in ("|", "+"):
-            self.take()
-            tree = ("or", tree, self.conjunction())
-        return tree
-
-    def conjunction(self):
-        tree = self.exclusive()
-        while True:
-            if self.peek() in ("&", "*"):
-                self.take()
-            elif self.peek() not in OPERAND_START:
-                return tree
-            tree = ("and", tree, self.exclusive())
-
-    def exclusive(self):
-        tree = self.inversion()
-        while self.peek() == "^":
-            self.take()
-            tree = ("xor", tree, self.inversion())
-        return tree
-
-    def inversion(self):
-        if self.peek() == "!":
-            self.take()
-            return ("not", self.inversion())
-        tree = self.operand()
-        while self.peek() == "'":
-            self.take()
-            tree = ("not", tree)
-        return tree
-
-    def operand(self):
-        kind = self.peek()
-        if kind is None:
-            self.fail("expression ends early")
-        kind, value = self.take()
-        if kind == "name":
-            if value not in self.names:
-                self.fail(f"unknown name {value!r}")
-            return ("name", value)
-        if kind == "constant":
-            return ("constant", value)
-        if kind == "(":
-            tree = self.disjunction()
-            if self.peek() != ")":
-                self.fail("unbalanced parenthesis")
-            self.take()
-            return tree
-        if kind == ")":
-            self.fail("unbalanced parenthesis")
-        self.fail(f"unexpected {kind!r}")
-
-
-def parse_expression(text, names):
-    return ExpressionParser(text, set(names)).parse()
-
-
-def variable_values(count):
-    """Truth tables of `count` free variables, each an integer with one bit per row."""
-    rows = 1 << count
-    full = (1 << rows) - 1
-    values = [sum(1 << row for row in range(rows) if row >> index & 1) for index in range(count)]
-    return values, full
-
-
-def evaluate(tree, values, full):
-    kind = tree[0]
-    if kind == "name":
-        return values[tree[1]]
-    if kind == "constant":
-        return full if tree[1] else 0
-    if kind == "not":
-        return full ^ evaluate(tree[1], values, full)
-    left = evaluate(tree[1], values, full)
-    right = evaluate(tree[2], values, full)
-    if kind == "and":
-        return left & right
-    if kind == "or":
-        return left | right
-    return left ^ right
-
-
-# Cells
-
-def drive_of(name):
-    suffix = name.rpartition("_")[2]
-    return int(suffix) if suffix.isdigit() else None
-
-
-@dataclass
-class Cell:
-    name: str
-    inputs: list
-    outputs: dict
-    kind: str = None
-    variables: tuple = ()
-    group: dict = field(default_factory=dict)
-    nearest: str = None
-    source: Path = None
-
-    @property
-    def drive(self):
-        return drive_of(self.name)
-
-    def compile(self, text, what):
-        try:
-            return parse_expression(text, [*self.inputs, *self.variables])
-        except CheckError as error:
-            where = f"{self.source}, {self.name}" if self.source else self.name
-            raise CheckError(f"{where}, {what}: {error}") from None
-
-    @cached_property
-    def group_trees(self):
-        return {attribute: self.compile(self.group[attribute], attribute)
-                for attribute in FUNCTIONS.get(self.kind, ()) if attribute in self.group}
-
-    @cached_property
-    def output_trees(self):
-        return [None if function is None else self.compile(function, f"output {pin}")
-                for pin, function in self.outputs.items()]
-
-    def truth_tables(self, values, full):
-        group = {attribute: evaluate(tree, values, full) for attribute, tree in self.group_trees.items()}
-        group.update({variable: self.group.get(variable) for variable in PRESET_VARIABLES})
-        outputs = Counter(None if tree is None else evaluate(tree, values, full) for tree in self.output_trees)
-        return group, outputs
-
+# Kit comparison
 
 def comparable(cell, other):
     return (cell.kind in FUNCTIONS and cell.kind == other.kind
@@ -263,90 +58,6 @@ def find_mapping(cell, other):
         if agrees(cell, other, mapping):
             return mapping
     return None
-
-
-# Liberty
-
-def text_of(value):
-    if value is None:
-        return None
-    return str(getattr(value, "value", value)).strip()
-
-
-def attribute(group, key, where):
-    values = group.get_attributes(key)
-    if len(values) > 1:
-        raise CheckError(f"{where} has {len(values)} {key} attributes")
-    return text_of(values[0]) if values else None
-
-
-def liberty_cell(group, path):
-    name = text_of(group.args[0]) if group.args else None
-    if not name:
-        raise CheckError("a cell group has no name")
-    inputs, outputs = [], {}
-    for pin_group in group.get_groups("pin"):
-        for pin in map(text_of, pin_group.args):
-            direction = attribute(pin_group, "direction", f"pin {pin} of {name}")
-            if direction == "input":
-                inputs.append(pin)
-            elif direction == "output":
-                outputs[pin] = attribute(pin_group, "function", f"pin {pin} of {name}")
-
-    # Only top-level groups count. A scan flop's test_cell group holds a second ff
-    # that describes the flop with scan off, and it must not be compared.
-    sequential = [child for child in group.groups if child.group_name in SEQUENTIAL]
-    if not sequential:
-        return Cell(name, inputs, outputs, source=path)
-    if len(sequential) > 1:
-        return Cell(name, inputs, outputs, kind="several", source=path)
-    [found] = sequential
-    where = f"the {found.group_name} group of {name}"
-    keys = {item.name for item in found.attributes}
-    values = {key: attribute(found, key, where) for key in keys}
-    return Cell(name, inputs, outputs, found.group_name, tuple(map(text_of, found.args)), values, source=path)
-
-
-def parse_library(path):
-    """The library group of a Liberty file, or a CheckError that says in one line why not."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise CheckError(f"no Liberty file at {path}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise CheckError(f"can't read the Liberty file {path}: {error}") from None
-
-    try:
-        library = parse_liberty(text)
-    except ExceptionWithLineNum as error:
-        raise CheckError(f"{path} is not valid Liberty, line {error.line_num + 1}: {error.e!r}") from None
-    except LibertyParserError as error:
-        raise CheckError(f"{path} is not valid Liberty: {error}") from None
-    if library.group_name != "library":
-        raise CheckError(f"{path} holds a {library.group_name} group, not a library")
-    return library
-
-
-def read_liberty(path):
-    path = Path(path)
-    library = parse_library(path)
-    cells = {}
-    for group in library.get_groups("cell"):
-        cell = liberty_cell(group, path)
-        cells[cell.name] = cell
-    if not cells:
-        raise CheckError(f"{path} holds no cells")
-    return cells
-
-
-def kit_liberty(kit):
-    if kit not in KITS:
-        raise CheckError(f"unknown kit {kit!r}, the known kits are {', '.join(sorted(KITS))}")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise CheckError(f"PDK_ROOT is not set, so the Liberty of {kit} can't be found")
-    return Path(pdk_root) / KITS[kit]
 
 
 # Proposed-cell table
@@ -409,7 +120,10 @@ def table_cell(name, entry, path):
 
     # Expressions are parsed here, so that a bad one stops the check before any verdict.
     cell = Cell(name, list(inputs), dict(outputs), kind, tuple(variables), group, nearest, path)
-    cell.group_trees, cell.output_trees
+    try:
+        cell.group_trees, cell.output_trees
+    except ExpressionError as error:
+        raise CheckError(str(error)) from None
     return cell
 
 
@@ -500,7 +214,7 @@ def main(argv=None):
     parser = Arguments(prog="python -m sg13seq.kitcheck",
                        description="Compare the proposed cells with the cells of the kit's typical Liberty.")
     source = parser.add_mutually_exclusive_group()
-    source.add_argument("--kit", default=DEFAULT_KIT, help=f"kit to compare with (default {DEFAULT_KIT})")
+    source.add_argument("--kit", help="kit to compare with (default the one that tech/rules.toml names)")
     source.add_argument("--liberty", type=Path, help="Liberty file to compare with instead of the kit's")
     parser.add_argument("--cells", type=Path, default=CELLS_FILE, help="proposed-cell table")
     arguments = parser.parse_args(argv)
@@ -510,7 +224,7 @@ def main(argv=None):
         path = arguments.liberty or kit_liberty(arguments.kit)
         cells = read_cells(arguments.cells)
         verdicts = check(cells, read_liberty(path))
-    except CheckError as error:
+    except (CheckError, LibertyError, ExpressionError) as error:
         return stop(error)
 
     for line in report(verdicts):

@@ -7,9 +7,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import characterise
+from . import characterise, expression
+from .paths import ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = "sg13seq"
 
 
@@ -200,7 +200,97 @@ def cell_text(cell, function, area):
     for key in ("clear", "preset"):
         if key in function:
             lines.append(f"      {key} : \"{function[key]}\";")
-    lines += ["    }", "  }"]
+    lines.append("    }")
+    lines += scan_group(cell, function)
+    lines.append("  }")
+    return lines
+
+
+# Scan view
+
+def scan_pins(function, inputs):
+    """The scan data and scan enable pins of a flop, or None where it has no scan select.
+
+    A pin is the scan enable when raising it makes the next state one other input, the scan
+    data, and lowering it leaves a next state that does not read the scan data but does read
+    some input. The last condition keeps the enable of a hold flop, whose state is kept
+    with the enable low, from passing for a scan enable. A plain two-input mux flop would
+    still pass, and we have none. Two enables cannot both pass, as with both high the next
+    state would be two different inputs."""
+    names = [*inputs, *function["variables"]]
+    values, full = expression.variable_values(len(names))
+    values = dict(zip(names, values))
+    next_state = expression.parse_expression(function["next_state"], names)
+
+    def state(**forced):
+        return expression.evaluate(next_state, {**values, **forced}, full)
+
+    candidates = [pin for pin in inputs if pin != function["clocked_on"]]
+    for enable in candidates:
+        scan_off = state(**{enable: 0})
+        for data in candidates:
+            if data == enable or state(**{enable: full}) != values[data]:
+                continue
+            if state(**{enable: 0, data: 0}) != state(**{enable: 0, data: full}):
+                continue
+            if all(state(**{enable: 0, pin: 0}) == state(**{enable: 0, pin: full})
+                   for pin in candidates if pin != enable):
+                continue
+            return data, enable, scan_off
+    return None
+
+
+def scan_off_text(function, inputs, scan_off):
+    """The shortest pin name or bracketed part of the next state that is its scan-off function."""
+    text = function["next_state"]
+    names = [*inputs, *function["variables"]]
+    values, full = expression.variable_values(len(names))
+    values = dict(zip(names, values))
+    candidates = list(names)
+    opened = []
+    for position, character in enumerate(text):
+        if character == "(":
+            opened.append(position)
+        elif character == ")" and opened:
+            candidates.append(text[opened.pop() + 1:position])
+    for candidate in sorted(candidates, key=len):
+        tree = expression.parse_expression(candidate, names)
+        if expression.evaluate(tree, values, full) == scan_off:
+            return candidate
+    raise LibertyError(f"the scan-off part of the next state {text!r} is not a pin or a bracketed term")
+
+
+def scan_group(cell, function):
+    """The test_cell group of a scan flop, which describes it with scan off; empty for any other flop."""
+    try:
+        found = scan_pins(function, cell["inputs"])
+        if found is None:
+            return []
+        data, enable, scan_off = found
+        next_state = scan_off_text(function, cell["inputs"], scan_off)
+    except expression.ExpressionError as error:
+        raise LibertyError(f"{cell['name']}: {error}") from error
+    variables = function["variables"]
+    outputs = {variables[0]: "test_scan_out", variables[1]: "test_scan_out_inverted"}
+    inputs = {data: "test_scan_in", enable: "test_scan_enable"}
+    lines = ["    test_cell () {"]
+    for node in cell["outputs"]:
+        lines += [f"      pin ({node}) {{", '        direction : "output";',
+                  f"        function : \"{function['outputs'][node]}\";"]
+        if function["outputs"][node] in outputs:
+            lines.append(f"        signal_type : {outputs[function['outputs'][node]]};")
+        lines.append("      }")
+    for pin in cell["inputs"]:
+        lines += [f"      pin ({pin}) {{", '        direction : "input";']
+        if pin in inputs:
+            lines.append(f"        signal_type : {inputs[pin]};")
+        lines.append("      }")
+    lines += [f"      ff ({','.join(variables)}) {{", f"        clocked_on : \"{function['clocked_on']}\";",
+              f"        next_state : \"{next_state}\";"]
+    for key in ("clear", "preset"):
+        if key in function:
+            lines.append(f"        {key} : \"{function[key]}\";")
+    lines += ["      }", "    }"]
     return lines
 
 

@@ -18,8 +18,8 @@ from pathlib import Path
 import klayout.db as db
 
 from . import kitcell, rules
+from .paths import ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "sg13seq.toml"
 FILLERS = ("sg13g2_fill_1", "sg13g2_fill_2")
 

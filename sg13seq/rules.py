@@ -11,9 +11,11 @@ import os
 import re
 import tomllib
 from dataclasses import dataclass
+from functools import cache
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from .paths import ROOT
+
 RULES_FILE = ROOT / "tech" / "rules.toml"
 
 REQUIRED_RULES = (
@@ -131,7 +133,7 @@ def _number(name, value):
     return float(value)
 
 
-def load(path=RULES_FILE):
+def read_data(path):
     path = Path(path)
     if not path.is_file():
         raise RulesError(f"the rule table is missing: {path}")
@@ -139,10 +141,21 @@ def load(path=RULES_FILE):
         data = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise RulesError(f"{path} can't be read: {error}") from error
-
-    kit = data.get("kit")
-    if not isinstance(kit, str):
+    if not isinstance(data.get("kit"), str):
         raise RulesError(f"{path} names no kit")
+    return data
+
+
+@cache
+def kit_name(path=RULES_FILE):
+    """The kit that the rule table is written for, without the checks of load."""
+    return read_data(path)["kit"]
+
+
+def load(path=RULES_FILE):
+    path = Path(path)
+    data = read_data(path)
+    kit = data["kit"]
     deck = deck_values(kit)
     stated = deck_rule_names(kit)
     names = kit_layers(kit)

@@ -15,10 +15,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from . import rules
+from .paths import ROOT
+
 BENCH = ROOT / "block" / "scan_chain" / "scan_chain_tb.v"
 MODELS = ROOT / "verilog"
-KIT_MODELS = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog")
+KIT_MODELS = Path("libs.ref/sg13g2_stdcell/verilog")
 TOP = "scan_chain_tb"
 VERDICT = re.compile(rf"^{TOP}: (PASS, (\d+) checks|FAIL, (\d+) of (\d+) checks failed)$")
 TOOLS = ("iverilog", "vvp", "patch")
@@ -67,7 +69,10 @@ def kit_models(work):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise BenchError("PDK_ROOT is not set, so the kit's Verilog models can't be found")
-    folder = Path(pdk_root) / KIT_MODELS
+    try:
+        folder = Path(pdk_root) / rules.kit_name() / KIT_MODELS
+    except rules.RulesError as error:
+        raise BenchError(str(error)) from None
     cells = folder / "sg13g2_stdcell.v"
     primitives = folder / "sg13g2_udp.v"
     for path in (cells, primitives):

@@ -9,11 +9,11 @@ assignment, so one description serves every cell of the library.
 import itertools
 import tomllib
 from dataclasses import dataclass, field
-from pathlib import Path
 
-from .kitcheck import CheckError, evaluate, parse_expression, read_liberty
+from .expression import ExpressionError, evaluate, parse_expression
+from .libertyfile import LibertyError, read_liberty
+from .paths import CELLS_FILE
 
-CELLS_FILE = Path(__file__).resolve().parent / "cells.toml"
 STATE = "IQ"
 
 
@@ -114,7 +114,7 @@ def describe(name, cells_file=CELLS_FILE):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise TimingError(f"{cells_file}: {error}") from error
     if name not in table:
-        raise TimingError(f"{cells_file} has no cell {name}")
+        raise TimingError(f"unknown cell {name}, there is no cell {name} in {cells_file}")
     return from_entry(name, table[name], cells_file)
 
 
@@ -122,10 +122,10 @@ def describe_kit(name, liberty_path, cells=None):
     """A kit flop's roles, read from its Liberty function, or from `cells` already read from it."""
     try:
         cells = cells or read_liberty(liberty_path)
-    except CheckError as error:
+    except LibertyError as error:
         raise TimingError(str(error)) from error
     if name not in cells:
-        raise TimingError(f"{liberty_path} has no cell {name}")
+        raise TimingError(f"unknown cell {name}, there is no cell {name} in {liberty_path}")
     cell = cells[name]
     if cell.kind != "ff":
         raise TimingError(f"{name} in {liberty_path} is not a flip-flop")
@@ -146,7 +146,7 @@ def from_entry(name, entry, cells_file):
                 asyncs.append(async_pin(name, kind, tree, inputs, forces))
     except KeyError as error:
         raise TimingError(f"{name}: {cells_file} lacks {error}") from error
-    except CheckError as error:
+    except ExpressionError as error:
         raise TimingError(f"{name}: {error}") from error
     if clock not in inputs:
         raise TimingError(f"{name}: clock {clock} is not an input")

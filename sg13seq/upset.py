@@ -20,9 +20,9 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import characterise, diffusion, kitcheck, rules, switchlevel, timing
+from . import characterise, diffusion, kitcheck, libertyfile, rules, switchlevel, timing
+from .paths import ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
 KIT = characterise.KIT
 SUPPLIES = ("VDD", "VSS")
 
@@ -85,7 +85,7 @@ def nearest_flop(cell, cells_file=timing.CELLS_FILE):
     except kitcheck.CheckError as error:
         raise UpsetError(str(error)) from error
     if cell not in table:
-        raise UpsetError(f"{cells_file} has no cell {cell}")
+        raise UpsetError(f"unknown cell {cell}, {cells_file} does not describe it")
     return table[cell].nearest
 
 
@@ -93,7 +93,7 @@ def subject(name, netlists, kit_timing=None):
     netlist = Path(netlists) / f"{name}.spice"
     if name.startswith("sg13g2_"):
         layout, schematic = kit_files()
-        description = kit_timing(name) if kit_timing else timing.describe_kit(name, kitcheck.kit_liberty(KIT))
+        description = kit_timing(name) if kit_timing else timing.describe_kit(name, libertyfile.kit_liberty(KIT))
         return Subject(name, description, netlist, layout, schematic, kit=True)
     return Subject(name, timing.describe(name), netlist, ROOT / "build" / "gds" / f"{name}.gds",
                    ROOT / "cdl" / f"{name}.cdl")
@@ -654,9 +654,9 @@ def study(cells, corner_names, netlists, out, workers):
     kit_cells = {}
 
     def kit_timing(name):
-        liberty = kitcheck.kit_liberty(KIT)
+        liberty = libertyfile.kit_liberty(KIT)
         if not kit_cells:
-            kit_cells.update(kitcheck.read_liberty(liberty))
+            kit_cells.update(libertyfile.read_liberty(liberty))
         return timing.describe_kit(name, liberty, kit_cells)
 
     items = []
@@ -704,7 +704,7 @@ def main(argv=None):
         corner_names = arguments.corners or list(characterise.corners())
         study(arguments.cells, corner_names, arguments.netlists, arguments.out, max(1, arguments.workers))
     except (UpsetError, characterise.CharacteriseError, timing.TimingError, rules.RulesError,
-            kitcheck.CheckError) as error:
+            kitcheck.CheckError, libertyfile.LibertyError) as error:
         print(f"upset: {error}", file=sys.stderr)
         return 2
     return 0

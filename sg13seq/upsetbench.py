@@ -11,9 +11,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterise, kitcheck, rules, timing, upset
-
-ROOT = Path(__file__).resolve().parent.parent
+from . import characterise, kitcheck, libertyfile, rules, timing, upset
+from .paths import ROOT
 
 
 def signoff_corner(environment):
@@ -69,7 +68,7 @@ def main(argv=None):
         print(f"upsetbench: {error.args[0]} is not set; the bench runs under signoff", file=sys.stderr)
         return 2
     except (upset.UpsetError, characterise.CharacteriseError, timing.TimingError, rules.RulesError,
-            kitcheck.CheckError) as error:
+            kitcheck.CheckError, libertyfile.LibertyError) as error:
         print(f"upsetbench: {error}", file=sys.stderr)
         return 2
     misses = sum(row["miss"] for row in rows) + int(ours["miss"])

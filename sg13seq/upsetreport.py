@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 from . import characterise, timing, upset
+from .paths import ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
 SHOWN = 5
 GENERATOR = "python -m sg13seq.upsetreport"
 

@@ -14,7 +14,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kitcheck
+from . import expression, libertyfile
+from .reference import CONSTRAINT_POINT, DELAY_POINT, PULSE_POINT
 
 PROGRAM = "python -m sg13seq.verilog"
 
@@ -31,9 +32,9 @@ class Grid:
     entry: tuple
 
 
-DELAY = Grid("delay", (7, 7), (3, 3))
-CONSTRAINT = Grid("constraint", (4, 4), (1, 1))
-PULSE = Grid("pulse width", (1, 4), (0, 1))
+DELAY = Grid("delay", (7, 7), DELAY_POINT)
+CONSTRAINT = Grid("constraint", (4, 4), CONSTRAINT_POINT)
+PULSE = Grid("pulse width", (1, 4), (0, PULSE_POINT))
 
 TIME_UNITS = {"s": 1e9, "ms": 1e6, "us": 1e3, "ns": 1.0, "ps": 1e-3, "fs": 1e-6}
 CAPACITANCE_UNITS = {"nf": 1e3, "pf": 1.0, "ff": 1e-3}
@@ -77,13 +78,13 @@ class Library:
 def read_library(path):
     path = Path(path)
     try:
-        library = kitcheck.parse_library(path)
-    except kitcheck.CheckError as error:
+        library = libertyfile.parse_library(path)
+    except libertyfile.LibertyError as error:
         raise VerilogError(str(error)) from None
 
     groups = {}
     for group in library.get_groups("cell"):
-        name = kitcheck.text_of(group.args[0]) if group.args else None
+        name = libertyfile.text_of(group.args[0]) if group.args else None
         if not name:
             raise VerilogError(f"{path} has a cell group with no name")
         groups[name] = group
@@ -94,7 +95,7 @@ def read_library(path):
     for kind in ("lu_table_template", "power_lut_template"):
         for group in library.get_groups(kind):
             if group.args:
-                templates[kitcheck.text_of(group.args[0])] = group
+                templates[libertyfile.text_of(group.args[0])] = group
 
     time_scale = time_unit(library, path)
     capacitance_scale, capacitance_unit = load_unit(library, path)
@@ -108,7 +109,7 @@ def time_unit(library, path):
     elif hasattr(values[0], "unit"):
         text = f"{values[0].value}{values[0].unit}"
     else:
-        text = kitcheck.text_of(values[0])
+        text = libertyfile.text_of(values[0])
     match = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*([a-z]+)\s*", text.lower())
     if not match or match[2] not in TIME_UNITS:
         raise VerilogError(f"{path} has the time unit {text!r}, which is not a time")
@@ -121,16 +122,16 @@ def load_unit(library, path):
         return 1.0, ""
     try:
         scale, unit = values[0]
-        unit = kitcheck.text_of(unit).lower()
-        return float(kitcheck.text_of(scale)) * CAPACITANCE_UNITS[unit], " pF"
+        unit = libertyfile.text_of(unit).lower()
+        return float(libertyfile.text_of(scale)) * CAPACITANCE_UNITS[unit], " pF"
     except (TypeError, ValueError, KeyError):
         raise VerilogError(f"{path} has the capacitive load unit {values[0]!r}, which is not a capacitance") from None
 
 
 def attribute(group, key, where):
     try:
-        return kitcheck.attribute(group, key, where)
-    except kitcheck.CheckError as error:
+        return libertyfile.attribute(group, key, where)
+    except libertyfile.LibertyError as error:
         raise VerilogError(str(error)) from None
 
 
@@ -143,7 +144,7 @@ class Table:
 
 def numbers(text, what):
     try:
-        return [float(item) for item in str(kitcheck.text_of(text)).split(",")]
+        return [float(item) for item in str(libertyfile.text_of(text)).split(",")]
     except ValueError:
         raise VerilogError(f"{what} holds something that is not a number") from None
 
@@ -151,7 +152,7 @@ def numbers(text, what):
 def table_index(group, key, templates, what):
     found = group.get_attributes(key)
     if not found and group.args:
-        template = templates.get(kitcheck.text_of(group.args[0]))
+        template = templates.get(libertyfile.text_of(group.args[0]))
         if template is not None:
             found = template.get_attributes(key)
     if not found:
@@ -193,14 +194,14 @@ class Functions:
 
     def __init__(self, cell):
         self.names = [*cell.inputs, *cell.variables]
-        self.values, self.full = kitcheck.variable_values(len(self.names))
+        self.values, self.full = expression.variable_values(len(self.names))
         self.columns = dict(zip(self.names, self.values))
         self.verilog = {pin: f"delayed_{pin}" for pin in cell.inputs}
         self.verilog.update({variable: variable for variable in cell.variables})
         self.trees = {}
 
     def truth(self, tree):
-        return kitcheck.evaluate(tree, self.columns, self.full)
+        return expression.evaluate(tree, self.columns, self.full)
 
     def cofactors(self, truth, position):
         column = self.values[position]
@@ -330,10 +331,10 @@ class CellReader:
         self.name = name
         group = library.groups[name]
         try:
-            self.cell = kitcheck.liberty_cell(group, library.path)
-        except kitcheck.CheckError as error:
+            self.cell = libertyfile.liberty_cell(group, library.path)
+        except libertyfile.LibertyError as error:
             raise VerilogError(str(error)) from None
-        self.pins = {kitcheck.text_of(pin): pin_group
+        self.pins = {libertyfile.text_of(pin): pin_group
                      for pin_group in group.get_groups("pin") for pin in pin_group.args}
         self.conditions = {}
 
@@ -343,7 +344,7 @@ class CellReader:
     def compile(self, text, what):
         try:
             return self.functions.truth(self.cell.compile(text, what))
-        except kitcheck.CheckError as error:
+        except expression.ExpressionError as error:
             raise VerilogError(str(error)) from None
 
     def single_pin(self, truth, what):
@@ -410,7 +411,7 @@ class CellReader:
             self.fail(f"has {found}, not one ff group")
         if len(cell.variables) != 2:
             self.fail("has an ff group without its two state variables")
-        for key in kitcheck.REQUIRED["ff"]:
+        for key in libertyfile.REQUIRED["ff"]:
             if key not in cell.group:
                 self.fail(f"has an ff group without {key}")
         self.check_names()
@@ -427,7 +428,7 @@ class CellReader:
         model.preset = None if preset is None else self.functions.text(preset)
         if clear is not None and preset is not None:
             model.both_active = tuple(self.both_active(key, variable)
-                                      for key, variable in zip(kitcheck.PRESET_VARIABLES, cell.variables))
+                                      for key, variable in zip(libertyfile.PRESET_VARIABLES, cell.variables))
         for output, function in cell.outputs.items():
             if function is None:
                 self.fail(f"has no function on output {output}")
@@ -461,7 +462,7 @@ class CellReader:
         if value == "N":
             return variable
         if value not in BOTH_ACTIVE:
-            self.fail(f"has {key} {value!r}, which is none of {', '.join(kitcheck.PRESET_VALUES)}")
+            self.fail(f"has {key} {value!r}, which is none of {', '.join(libertyfile.PRESET_VALUES)}")
         return BOTH_ACTIVE[value]
 
     def read_arcs(self, model, clock, clock_edge, source, asynchronous):
@@ -662,7 +663,7 @@ def write(library_path, folder, names=None):
     names = list(names or library.groups)
     for name in names:
         if name not in library.groups:
-            raise VerilogError(f"no cell {name} in {library.path}")
+            raise VerilogError(f"unknown cell {name}, {library.path} does not hold it")
     models = {name: generate(library, name) for name in names}
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -1,8 +1,8 @@
 """Command line of the template measurement in sg13seq.kitcell.
 
 Run plainly, it prints the fresh values in the rule table's own form. With --check it
-compares every table entry with them and exits non-zero on any disagreement or on
-anything it can't measure.
+also compares every table entry with them. It exits with 2 where an entry can't be
+measured and with 1 where a measured value disagrees with the table.
 """
 
 import argparse
@@ -26,11 +26,17 @@ def main(argv=None):
         results = kitcell.measure_template(data)
     except rules.RulesError as error:
         print(f"measure_kit: {error}", file=sys.stderr)
-        return 1
+        return 2
 
     for key, measured in results.items():
         if measured.reason is None:
             print(f"{key} = {{ value = {measured.value:g}, {measured.source} }}")
+
+    unmeasured = [f"{key}: {measured.reason}" for key, measured in results.items() if measured.reason]
+    for problem in unmeasured:
+        print(f"measure_kit: {problem}", file=sys.stderr)
+    if unmeasured:
+        return 2
 
     problems = kitcell.template_problems(data, results, compare=args.check)
     for problem in problems:

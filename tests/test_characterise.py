@@ -1,6 +1,8 @@
 """Tests of the characteriser: its searches on an ideal flop, the tables it picks and the output it reads."""
 
+import json
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -122,6 +124,26 @@ def test_slower_clock_level_is_kept_for_each_figure_in_both_orders():
     assert ch.worse(low, high) == ch.worse(high, low) == [0.55, 0.20, 0.031]
 
 
+def pulse_values(order):
+    # storing 0 needs the wider pulse at the first slew and storing 1 at the others
+    widths = {0: [0.1407, 0.30, 0.45, 0.60], 1: [0.1370, 0.31, 0.47, 0.62]}
+    return {(f"clocklow.{index}.{i}.0", "value"): width
+            for index, stored in enumerate(order) for i, width in enumerate(widths[stored])}
+
+
+def test_pulse_width_takes_the_wider_stored_value_in_either_order():
+    first = ch.pulse_widths(pulse_values([0, 1]), ["clocklow"], 2)
+    assert first == ch.pulse_widths(pulse_values([1, 0]), ["clocklow"], 2)
+    assert first == pytest.approx([0.1407, 0.31, 0.47, 0.62])
+
+
+def test_pulse_width_of_a_missing_stored_value_fails():
+    values = pulse_values([0, 1])
+    del values[("clocklow.1.2.0", "value")]
+    with pytest.raises(KeyError):
+        ch.pulse_widths(values, ["clocklow"], 2)
+
+
 def test_tables_of_different_shapes_fail():
     with pytest.raises(ch.CharacteriseError, match="different shapes"):
         ch.worse([[1.0, 2.0]], [[1.0]])
@@ -163,6 +185,16 @@ def test_missing_netlist_fails(tmp_path):
 def test_netlist_without_the_cell_fails():
     with pytest.raises(ch.CharacteriseError, match="no subcircuit nokit_flop"):
         ch.subckt_ports(NETLIST, "nokit_flop")
+
+
+@pytest.mark.parametrize("section, settle", [("mos_tt", 1.0), ("mos_ss", 1.6)])
+def test_settle_time_of_each_known_process(section, settle):
+    assert ch.Corner("test", section, 1.2, 25).settle == settle
+
+
+def test_settle_time_of_an_unknown_process_fails():
+    with pytest.raises(ch.CharacteriseError, match="no settle time for the process section mos_ff"):
+        ch.Corner("fast", "mos_ff", 1.32, -40).settle
 
 
 def test_unreadable_corners_fail(tmp_path):
@@ -261,6 +293,120 @@ def test_select_pin_is_searched_at_each_stored_level():
     cases = roles.capture_cases("E", 0, True)
     assert sorted(case.stored for case in cases) == [0, 1]
     assert not any(case.moves for case in cases)
+
+
+def test_clock_pulses_are_searched_storing_each_value():
+    flop = ch.Plan("sg13seq_dfsbp_1", CORNER)
+    low = [pulse for pulse in flop.pulses() if pulse.name == "clocklow"]
+    assert [(pulse.index, pulse.stored, pulse.levels["D"], pulse.prior_levels["D"]) for pulse in low] == \
+        [(0, 0, 0, 1), (1, 1, 1, 0)]
+    program = "\n".join(flop.pulse_job().program)
+    for index in (0, 1):
+        for i in range(len(ch.CONSTRAINT_SLEWS)):
+            assert f"* search clocklow.{index}.{i}.0\n" in program
+
+
+def test_set_pulses_keep_the_opposite_value_at_both_clock_levels():
+    flop = ch.Plan("sg13seq_dfsbp_1", CORNER)
+    pulses = [pulse for pulse in flop.pulses() if pulse.pin == "SET_B"]
+    assert [(pulse.name, pulse.index, pulse.clock_high, pulse.stored) for pulse in pulses] == \
+        [("async0", 0, 0, 1), ("async1", 0, 1, 1)]
+    assert all(pulse.prior_levels["D"] == 0 for pulse in pulses)
+
+
+# The kit flops' plan
+
+def kit_plan():
+    return ch.KitPlan("ideal_flop", CORNER, timing.describe("ideal_flop", CELLS), netlist=NETLIST)
+
+
+def test_kit_plan_keeps_the_clock_grid_d_at_the_constraint_point_and_the_clock_toggles():
+    clock, constraint, static = kit_plan().jobs()
+    assert (clock.name, constraint.name, static.name) == ("clock", "constraint_D", "static")
+    assert clock.program == ch.Plan("ideal_flop", CORNER, cells_file=CELLS, netlist=NETLIST).clock_job().program
+    searches = [line for line in constraint.program if line.startswith("* search ")]
+    assert searches == [f"* search {kind}{edge}.0.1.1" for edge in ("rise", "fall") for kind in ("setup", "hold")]
+    assert sorted({label.rpartition(".")[0] for label in static.times}) == ["toggle.CLK.x"]
+    assert len([line for line in static.program if line.startswith('echo "@ leak.')]) == 8
+
+
+def test_kit_plan_of_a_flop_without_d_fails(tmp_path):
+    table = tmp_path / "cells.toml"
+    table.write_text('[other]\ninputs = ["CLK", "DIN"]\n[other.ff]\nclocked_on = "CLK"\nnext_state = "DIN"\n')
+    with pytest.raises(ch.CharacteriseError, match="other: D is not a data pin"):
+        ch.KitPlan("other", CORNER, timing.describe("other", table))
+
+
+def point_values(order):
+    found = {0: 0.12, 1: 0.15}
+    return {(f"setuprise.{index}.1.1", "value"): found[case] for index, case in enumerate(order)}
+
+
+def test_constraint_point_takes_the_worse_case_in_either_order():
+    assert ch.point_value(point_values([0, 1]), "setuprise", 2, (1, 1)) == 0.15
+    assert ch.point_value(point_values([1, 0]), "setuprise", 2, (1, 1)) == 0.15
+
+
+def test_constraint_point_of_a_missing_case_fails():
+    with pytest.raises(KeyError):
+        ch.point_value(point_values([0]), "setuprise", 2, (1, 1))
+
+
+def static_outcome(job, vdd):
+    """A static job's readings with 3.0 fF on the rising clock, 2.6 fF on the falling one and 100 pW in every state."""
+    values = {}
+    for label in job.times:
+        for event, charge in ((1, -3.0e-15 * vdd), (2, 2.6e-15 * vdd)):
+            values[(label, f"c{event}")] = charge
+            values[(label, f"e{event}")] = -1e-15
+            for name in ("qa", "qb", "na", "nb"):
+                values[(label, f"{name}{event}")] = 0.0
+    for label in re.findall(r'echo "@ (leak\.[01]+\.[01]) leak', "\n".join(job.program)):
+        values[(label, "leak")] = -100e-12 / vdd
+    return ch.Outcome(values, 0, 0.0, 0.0)
+
+
+def test_kit_results_of_the_ideal_flop(tmp_path):
+    # The ideal flop's switches have no stored state at an operating point, so the static
+    # job's readings are made up and only the clock and constraint jobs are run.
+    flop = kit_plan()
+    clock, constraint, static = flop.jobs()
+    outcomes = [ch.run_job(job, NETLIST, tmp_path / job.name) for job in (clock, constraint)]
+    outcomes.append(static_outcome(static, CORNER.vdd))
+    cell = json.loads(json.dumps(ch.serialisable(ch.assemble_kit(flop, [clock, constraint, static], outcomes))))
+    assert (cell["name"], cell["plan"], cell["constraint_point"]) == ("ideal_flop", "kit", [1, 1])
+    assert [(arc["pin"], arc["related"], arc["type"]) for arc in cell["arcs"]] == \
+        [("Q", "CLK", "rising_edge"), ("Q_N", "CLK", "rising_edge")]
+    assert all(len(arc["cell_rise"]) == 7 and len(arc["cell_fall"][6]) == 7 for arc in cell["arcs"])
+    assert 0 < cell["arcs"][0]["cell_rise"][3][3] < 1
+    for kind in ("setup_rising", "hold_rising"):
+        assert sorted(cell["constraints"]["D"][kind]) == ["fall", "rise"]
+    assert 0 < cell["constraints"]["D"]["setup_rising"]["rise"] < 1
+    assert cell["capacitance"] == {"CLK": pytest.approx([0.003, 0.0026])}
+    assert [entry["value"] for entry in cell["leakage"]] == pytest.approx([100.0] * 8)
+
+
+def test_kit_flop_without_a_netlist_fails(tmp_path, run_main):
+    assert run_main(ch.main, "--kit-flops", "sg13g2_dfrbp_1", "--netlists", tmp_path) == \
+        (1, "", f"characterise: there is no extracted netlist {tmp_path / 'sg13g2_dfrbp_1.spice'}\n")
+
+
+def test_unknown_kit_flop_fails(tmp_path, run_main):
+    (tmp_path / "nokit_dff.spice").write_text(".subckt nokit_dff Q Q_N CLK D VDD VSS\n.ends\n")
+    status, out, err = run_main(ch.main, "--kit-flops", "nokit_dff", "--netlists", tmp_path)
+    assert (status, out) == (1, "")
+    assert re.fullmatch(r"characterise: unknown cell nokit_dff, there is no cell nokit_dff in \S+\.lib\n", err), err
+
+
+def test_cell_named_twice_fails(run_main):
+    assert run_main(ch.main, "--cells", "sg13seq_dfsbp_1", "--kit-flops", "sg13seq_dfsbp_1") == \
+        (1, "", "characterise: sg13seq_dfsbp_1 named more than once\n")
+
+
+def test_no_cell_at_all_fails(run_main):
+    status, out, err = run_main(ch.main)
+    assert (status, out) == (2, "")
+    assert "name at least one cell with --cells or --kit-flops" in err
 
 
 def test_unknown_cell_fails():

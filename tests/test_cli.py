@@ -30,7 +30,7 @@ def assert_stopped(result, message):
 
 
 def test_unknown_cell_stops():
-    assert_stopped(run("cell", "nosuch_cell"), rf"no cell named 'nosuch_cell', the known cells are .*{CELL}")
+    assert_stopped(run("cell", "nosuch_cell"), rf"^sg13seq: unknown cell nosuch_cell, the known cells are .*{CELL}")
 
 
 def test_unset_pdk_root_stops():
@@ -63,3 +63,7 @@ def test_template_disagreement_stops(tmp_path, command):
 def test_rule_value_off_deck_stops():
     assert_stopped(run("--rules", str(CASES / "wrong_value.toml"), "cell", CELL),
                    r"rule 'M1\.b' is 0\.19 here and 0\.18 in the kit's DRC deck")
+
+
+def test_missing_table_stops(tmp_path):
+    assert_stopped(run("--rules", str(tmp_path / "absent.toml"), "cell", CELL), "the rule table is missing")

@@ -161,3 +161,17 @@ def test_moved_setup_disagrees(tmp_path, capsys):
     assert "disagreement: ideal_flop setup D rise (1,1)" in output.err
     report = (tmp_path / "out" / "report.md").read_text()
     assert "| ideal_flop | typ_1p20V_25C | setup D rise | (1,1) | 0.6500 |" in report
+
+
+def test_unknown_cell_exits_2(tmp_path, run_main):
+    arguments = ideal_arguments(tmp_path, CASES / "moved", "--figures", "setup")
+    arguments[arguments.index("ideal_flop")] = "nosuch"
+    status, out, err = run_main(crosscheck.main, *arguments)
+    assert (status, out) == (2, "")
+    assert err == f"crosscheck: unknown cell nosuch, there is no cell nosuch in {IDEAL / 'cells.toml'}\n"
+
+
+def test_missing_results_exit_2_with_one_line(tmp_path, run_main):
+    status, out, err = run_main(crosscheck.main, tmp_path / "nowhere", "--out", tmp_path / "out")
+    assert (status, out) == (2, "")
+    assert err == f"crosscheck: there are no results in {tmp_path / 'nowhere' / 'typ_1p20V_25C'}\n"

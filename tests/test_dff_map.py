@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from sg13seq import kitcheck
+from sg13seq import libertyfile
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "dff_map"
@@ -25,8 +25,8 @@ def flow_home():
 
 @pytest.fixture(scope="module")
 def sequential():
-    kit = kitcheck.read_liberty(kitcheck.kit_liberty("ihp-sg13g2"))
-    ours = kitcheck.read_liberty(OUR_LIBERTY)
+    kit = libertyfile.read_liberty(libertyfile.kit_liberty())
+    ours = libertyfile.read_liberty(OUR_LIBERTY)
     return {name for name, cell in {**kit, **ours}.items() if cell.kind in ("ff", "latch")}
 
 

@@ -175,13 +175,13 @@ def test_unreadable_gds(tmp_path):
 
 
 def test_missing_cells(inverter_gds, tmp_path):
-    with pytest.raises(DiffusionError, match="cell nand2 is not in"):
+    with pytest.raises(DiffusionError, match="unknown cell nand2, "):
         diffusion.layout_kinds(inverter_gds, "nand2", CASES / "inverter.cdl")
     other = tmp_path / "other.cdl"
     other.write_text((CASES / "inverter.cdl").read_text().replace("inverter A", "buffer A"))
-    with pytest.raises(DiffusionError, match="cell inverter is not in"):
+    with pytest.raises(DiffusionError, match="unknown cell inverter, "):
         diffusion.layout_kinds(inverter_gds, "inverter", other)
-    with pytest.raises(DiffusionError, match="cell nand2 is not in"):
+    with pytest.raises(DiffusionError, match="unknown cell nand2, "):
         diffusion.netlist_kinds(CASES / "inverter.spice", "nand2")
 
 
@@ -206,3 +206,17 @@ def test_unfinished_subcircuit(tmp_path):
     cut.write_text("\n".join(line for line in lines if not line.startswith(".ends")) + "\n")
     with pytest.raises(DiffusionError, match="has no .ends"):
         diffusion.netlist_kinds(cut, "inverter")
+
+
+# Command line
+
+def test_command_unknown_cell_exits_2(inverter_gds, run_main):
+    status, out, err = run_main(diffusion.main, inverter_gds, "nosuch", CASES / "inverter.cdl")
+    assert (status, out) == (2, "")
+    assert err == f"diffusion: unknown cell nosuch, {inverter_gds} does not hold it\n"
+
+
+def test_command_missing_gds_exits_2(tmp_path, run_main):
+    status, out, err = run_main(diffusion.main, tmp_path / "absent.gds", "inverter", CASES / "inverter.cdl")
+    assert (status, out) == (2, "")
+    assert err == f"diffusion: the GDS is missing: {tmp_path / 'absent.gds'}\n"

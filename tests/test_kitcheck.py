@@ -6,9 +6,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+import tomllib
+
 import pytest
 
-from sg13seq import circuits, kitcheck
+from sg13seq import circuits, expression, kitcheck
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "kitcheck"
@@ -29,7 +31,7 @@ NEAREST = {
 # The kit's Liberty takes seconds to parse, so it is read once.
 @pytest.fixture(scope="session")
 def kit():
-    return kitcheck.read_liberty(kitcheck.kit_liberty(kitcheck.DEFAULT_KIT))
+    return kitcheck.read_liberty(kitcheck.kit_liberty())
 
 
 @pytest.fixture(scope="module")
@@ -39,8 +41,8 @@ def verdicts(kit):
 
 
 def truth(text, names="ABC"):
-    values, full = kitcheck.variable_values(len(names))
-    return kitcheck.evaluate(kitcheck.parse_expression(text, names), dict(zip(names, values)), full)
+    values, full = expression.variable_values(len(names))
+    return expression.evaluate(expression.parse_expression(text, names), dict(zip(names, values)), full)
 
 
 # Expressions
@@ -59,23 +61,38 @@ def test_expression_syntax(text, same):
     ("10", "bad character '1'"),
 ])
 def test_expression_errors(text, message):
-    with pytest.raises(kitcheck.CheckError, match=message):
-        kitcheck.parse_expression(text, "AB")
+    with pytest.raises(expression.ExpressionError, match=message):
+        expression.parse_expression(text, "AB")
 
 
 # Table against circuits
 @pytest.mark.parametrize("name", sorted(circuits.CELLS))
-def test_table_agrees_with_circuits(name, table):
+def test_table_pins_are_wired_in_the_circuit(name, table):
     circuit = circuits.cell(name, table)
+    devices = list(circuit.transistors())
+    channels = {net for device in devices for net in (device.drain, device.source)}
     [proposed] = [cell for cell in kitcheck.read_cells(kitcheck.CELLS_FILE) if cell.name == name]
-    assert sorted(proposed.inputs) == sorted(circuit.inputs)
-    assert sorted(proposed.outputs) == sorted(circuit.outputs)
+    assert circuit.inputs == proposed.inputs and circuit.outputs == list(proposed.outputs)
+    assert set(circuit.inputs) <= channels | {device.gate for device in devices}
+    assert set(circuit.outputs) <= channels
 
-    group = dict(circuit.function)
-    outputs = {pin: group.pop(pin) for pin in circuit.outputs}
-    assert set(group) <= {*kitcheck.FUNCTIONS["ff"], *kitcheck.PRESET_VARIABLES}
-    described = kitcheck.Cell(name, circuit.inputs, outputs, "ff", ("IQ", "IQN"), group)
-    assert kitcheck.agrees(described, proposed, {pin: pin for pin in circuit.inputs})
+
+def test_a_cell_missing_from_the_table_fails(tmp_path):
+    table = tmp_path / "cells.toml"
+    table.write_text("[sg13seq_dfsbp_1]\ninputs = [\"CLK\"]\n")
+    with pytest.raises(circuits.CircuitError, match="no outputs for sg13seq_dfsbp_1"):
+        circuits.pins("sg13seq_dfsbp_1", table)
+    with pytest.raises(circuits.CircuitError, match="no nosuch"):
+        circuits.pins("nosuch", table)
+
+
+def test_every_list_of_drawn_cells_is_the_circuit_list():
+    drawn = list(circuits.CELLS)
+    makefile = (ROOT / "Makefile").read_text()
+    [line] = [line for line in makefile.splitlines() if line.startswith("CELLS :=")]
+    assert line.split(":=")[1].split() == drawn
+    with open(ROOT / "signoff" / "sg13seq.toml", "rb") as handle:
+        assert tomllib.load(handle)["library"]["cells"] == drawn
 
 
 # Against the kit

@@ -75,3 +75,45 @@ def test_committed_table_matches_the_deck(tmp_path):
     deck = run_deck(measure_devices.DECK, tmp_path / "deck")
     text = (ROOT / "tech" / "devices.toml").read_text()
     assert f"mobility_ratio = {deck['mobility_ratio']:.3f}" in text
+
+
+# Command line
+
+def test_missing_deck_exits_2(tmp_path, run_main):
+    status, out, err = run_main(measure_devices.main, tmp_path / "devices.toml", "--deck", tmp_path / "none.sp",
+                                "--run", tmp_path / "run")
+    assert (status, out) == (2, "")
+    assert err == f"measure_devices: the deck is missing: {tmp_path / 'none.sp'}\n"
+    assert not (tmp_path / "devices.toml").exists()
+
+
+def test_garbled_deck_exits_2(tmp_path, run_main):
+    deck = tmp_path / "garbled.sp"
+    deck.write_text("* garbled\nxn a b c sg13_lv_nothing w=1u\n.control\nop\nprint v(a)\n.endc\n.end\n")
+    status, out, err = run_main(measure_devices.main, tmp_path / "devices.toml", "--deck", deck,
+                                "--run", tmp_path / "run")
+    assert (status, out) == (2, "")
+    assert err.startswith("measure_devices: ") and len(err.splitlines()) == 1, err
+
+
+def test_failed_ratio_check_exits_1(tmp_path, run_main):
+    deck = tmp_path / "swapped.sp"
+    deck.write_text("* figures that disagree\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet id_n = 1\nlet id_p = 1\n"
+                    "let mobility_ratio = 2\nprint id_n id_p mobility_ratio\n.endc\n.end\n")
+    status, out, err = run_main(measure_devices.main, tmp_path / "devices.toml", "--deck", deck,
+                                "--run", tmp_path / "run")
+    assert (status, out) == (1, "")
+    assert err.startswith("measure_devices: the ratio does not match") and len(err.splitlines()) == 1, err
+
+
+def test_ngspice_runs_single_threaded(tmp_path, monkeypatch):
+    seen = {}
+    real = measure_devices.characterise.subprocess.run
+
+    def spy(command, **options):
+        seen.update(options["env"])
+        return real(command, **options)
+
+    monkeypatch.setattr(measure_devices.characterise.subprocess, "run", spy)
+    run_deck(measure_devices.DECK, tmp_path / "run")
+    assert seen["OMP_NUM_THREADS"] == "1"

@@ -297,3 +297,27 @@ def test_check_template_unknown_kit_raises(tmp_path):
 def test_check_template_missing_table_raises(tmp_path):
     with pytest.raises(RulesError, match="the rule table is missing"):
         kitcell.check_template(tmp_path / "absent.toml")
+
+
+# Exit status
+
+def test_unknown_cell_exits_2_with_one_line(tmp_path, capsys):
+    rules = rewrite(tmp_path / "rules.toml", r'^(psd_region_top = .*cell = )"[^"]+"',
+                    r'\g<1>"sg13g2_nocell_1"')
+    code, output = run_check(capsys, "--rules", str(rules))
+    assert code == 2
+    assert re.fullmatch(r"measure_kit: psd_region_top: unknown cell sg13g2_nocell_1, \S+ does not hold it\n",
+                        output.err), output.err
+
+
+def test_missing_table_exits_2_with_one_line(tmp_path, capsys):
+    code, output = run_check(capsys, "--rules", str(tmp_path / "absent.toml"))
+    assert (code, output.out) == (2, "")
+    assert output.err == f"measure_kit: the rule table is missing: {tmp_path / 'absent.toml'}\n"
+
+
+def test_disagreement_exits_1(tmp_path, capsys):
+    table = rewrite(tmp_path / "rules.toml", r"^(nwell_bottom = \{ value = )[0-9.]+", r"\g<1>1.90")
+    code, output = run_check(capsys, "--rules", str(table))
+    assert code == 1
+    assert output.err.startswith("measure_kit: nwell_bottom: the table has 1.9")

@@ -356,8 +356,19 @@ def test_command_unknown_kit_fails(run_main, tmp_path):
 
 def test_command_missing_gds_fails(run_main, tmp_path):
     status, out, err = run_main(neighbours.main, tmp_path / "sg13seq_absent_1.gds")
-    assert status == 2
-    assert "the GDS is missing" in err
+    assert (status, out) == (2, "")
+    assert err == f"neighbours: the GDS is missing: {tmp_path / 'sg13seq_absent_1.gds'}\n"
+
+
+def test_command_unknown_cell_fails(run_main, tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.create_cell("sg13seq_other_1")
+    path = tmp_path / "sg13seq_nosuch_1.gds"
+    layout.write(str(path))
+    status, out, err = run_main(neighbours.main, path)
+    assert (status, out) == (2, "")
+    assert err == f"neighbours: unknown cell sg13seq_nosuch_1, {path} does not hold it\n"
 
 
 def test_template_keeps_side_edge_across_cell(kit, frame):

@@ -50,8 +50,8 @@ def test_broken_netlist_is_caught(tmp_path, original, changed, failed_check):
 
 def test_missing_netlist_fails(tmp_path, run_main):
     status, out, err = run_main(scanbench.main, "--work", tmp_path / "run", tmp_path / "nosuch.v")
-    assert status == 2
-    assert err.startswith("scanbench: no netlist")
+    assert (status, out) == (2, "")
+    assert err.startswith("scanbench: no netlist") and err.count("\n") == 1, err
 
 
 def test_garbled_netlist_fails(tmp_path):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from sg13seq import kitcheck, rules
+from sg13seq import rules
 from sg13seq.switchlevel import SwitchLevelError, held_levels, levels, read_cell, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,7 +16,7 @@ GARBLED = CASES / "garbled.cdl"
 
 
 def kit_schematic():
-    return rules.kit_root(kitcheck.DEFAULT_KIT) / "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
+    return rules.kit_root(rules.kit_name()) / "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 
 
 # Storage nodes of each flop, as (inverted data, data) in the master and (Q, Q_N side) in the slave

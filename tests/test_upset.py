@@ -221,7 +221,7 @@ def test_the_bench_outside_signoff_fails(monkeypatch, capsys):
 
 
 def test_an_unknown_cell_fails():
-    with pytest.raises(upset.UpsetError, match="no cell nosuch"):
+    with pytest.raises(upset.UpsetError, match="unknown cell nosuch"):
         upset.nearest_flop("nosuch")
 
 
@@ -245,3 +245,54 @@ def test_the_enable_flop_is_struck_at_both_levels_of_e():
     for condition in found:
         load = dict(condition.load)
         assert load["E"] == 1 and load["D"] == condition.stored and load["RESET_B"] == 1
+
+
+# Command lines
+
+def test_study_of_an_unknown_cell_exits_2(tmp_path, run_main):
+    status, out, err = run_main(upset.main, "--cells", "nosuch", "--corners", "typ_1p20V_25C",
+                                "--netlists", tmp_path, "--out", tmp_path / "out")
+    assert (status, out) == (2, "")
+    assert err.startswith("upset: unknown cell nosuch, ") and err.count("\n") == 1, err
+
+
+def test_study_without_a_netlist_exits_2(tmp_path, run_main):
+    status, out, err = run_main(upset.main, "--cells", "sg13seq_dfsbp_1", "--corners", "typ_1p20V_25C",
+                                "--netlists", tmp_path, "--out", tmp_path / "out")
+    assert (status, out) == (2, "")
+    assert err == f"upset: there is no extracted netlist {tmp_path / 'sg13seq_dfsbp_1.spice'}\n"
+
+
+@pytest.fixture
+def signoff_settings(monkeypatch, tmp_path):
+    settings = {"SIGNOFF_CORNER": "typ_1p20V_25C", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.2",
+                "SIGNOFF_TEMP": "25", "SIGNOFF_HEADER": str(tmp_path / "header.sp"),
+                "SIGNOFF_NETLIST": str(tmp_path / "cell.spice"), "SIGNOFF_DIR": str(tmp_path / "bench")}
+    for name, setting in settings.items():
+        monkeypatch.setenv(name, setting)
+
+
+def test_bench_of_an_unknown_cell_exits_2(signoff_settings, tmp_path, run_main):
+    status, out, err = run_main(upsetbench.main, "nosuch", "--study", tmp_path / "study")
+    assert (status, out) == (2, "")
+    assert err.startswith("upsetbench: unknown cell nosuch, ") and err.count("\n") == 1, err
+
+
+def test_bench_without_a_study_exits_2(signoff_settings, tmp_path, run_main):
+    status, out, err = run_main(upsetbench.main, "sg13seq_dfsbp_1", "--study", tmp_path / "study")
+    assert (status, out) == (2, "")
+    assert err.startswith("upsetbench: ") and "no study" in err and err.count("\n") == 1, err
+
+
+def test_report_of_an_unknown_cell_exits_2(tmp_path, run_main):
+    status, out, err = run_main(upsetreport.main, "--cells", "nosuch", "--corners", "typ_1p20V_25C",
+                                "--study", tmp_path, "--out", tmp_path / "upset.md")
+    assert (status, out) == (2, "")
+    assert err.startswith("upsetreport: unknown cell nosuch, ") and err.count("\n") == 1, err
+
+
+def test_report_without_a_study_exits_2(tmp_path, run_main):
+    status, out, err = run_main(upsetreport.main, "--cells", "sg13seq_dfsbp_1", "--corners", "typ_1p20V_25C",
+                                "--study", tmp_path, "--out", tmp_path / "upset.md")
+    assert (status, out) == (2, "")
+    assert err.startswith("upsetreport: ") and "no study" in err and err.count("\n") == 1, err

@@ -10,11 +10,13 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from sg13seq import kitcheck, verilog
+from sg13seq import expression, libertyfile, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "verilog"
 FLOPS = CASES / "flops.lib"
+TYPICAL_LIBERTY = ROOT / "lib" / "sg13seq_typ_1p20V_25C.lib"
+COMMITTED_MODELS = ROOT / "verilog"
 KIT_CELL = "sg13g2_dfrbp_1"
 
 FLOP_CELLS = ["sg13seq_dfsbp_1", "sg13seq_edfrbp_1", "sg13seq_sdfsbp_1", "sg13seq_dfbbp_1",
@@ -50,7 +52,7 @@ def model_files(models, tmp_path_factory):
 # or PDK_ROOT fails here.
 @pytest.fixture(scope="module")
 def kit():
-    return verilog.read_library(kitcheck.kit_liberty(kitcheck.DEFAULT_KIT))
+    return verilog.read_library(libertyfile.kit_liberty())
 
 
 @pytest.fixture(scope="module")
@@ -67,7 +69,7 @@ def settle(tree, values):
     unknown = [name for name, value in values.items() if value == "x"]
     results = set()
     for bits in itertools.product((0, 1), repeat=len(unknown)):
-        results.add(kitcheck.evaluate(tree, {**values, **dict(zip(unknown, bits))}, 1))
+        results.add(expression.evaluate(tree, {**values, **dict(zip(unknown, bits))}, 1))
     return results.pop() if len(results) == 1 else "x"
 
 
@@ -81,10 +83,10 @@ class Reference:
     def __init__(self, cell):
         names = [*cell.inputs, *cell.variables]
         self.variables = cell.variables
-        self.trees = {key: kitcheck.parse_expression(cell.group[key], names)
+        self.trees = {key: expression.parse_expression(cell.group[key], names)
                       for key in ("clocked_on", "next_state", "clear", "preset") if key in cell.group}
-        self.outputs = {pin: kitcheck.parse_expression(function, names) for pin, function in cell.outputs.items()}
-        self.both_active = [cell.group.get(key, "X") for key in kitcheck.PRESET_VARIABLES]
+        self.outputs = {pin: expression.parse_expression(function, names) for pin, function in cell.outputs.items()}
+        self.both_active = [cell.group.get(key, "X") for key in libertyfile.PRESET_VARIABLES]
         self.state = dict.fromkeys(cell.variables, "x")
         self.inputs = dict.fromkeys(cell.inputs, "x")
 
@@ -357,8 +359,36 @@ def test_verilator_lint_is_clean(model_files, models):
     assert result.returncode == 0, result.stderr
 
 
-def test_rebuild_is_byte_identical(library, models):
-    assert verilog.generate(verilog.read_library(FLOPS), "sg13seq_edfrbp_1") == models["sg13seq_edfrbp_1"]
+# Committed models
+
+def regenerate(tmp_path, monkeypatch, text):
+    """Models written from Liberty text at the path that the build writes the typical Liberty to,
+    because each model's header names that path."""
+    source = Path("build") / "lib" / TYPICAL_LIBERTY.name
+    (tmp_path / source).parent.mkdir(parents=True)
+    (tmp_path / source).write_text(text)
+    monkeypatch.chdir(tmp_path)
+    return {path.stem: path.read_text() for path in verilog.write(source, tmp_path / "models")}
+
+
+def committed_models():
+    return {path.stem: path.read_text() for path in sorted(COMMITTED_MODELS.glob("*.v"))}
+
+
+def test_committed_models_are_rebuilt_byte_identical(tmp_path, monkeypatch):
+    committed = committed_models()
+    assert len(committed) == 3
+    assert regenerate(tmp_path, monkeypatch, TYPICAL_LIBERTY.read_text()) == committed
+
+
+def test_changed_delay_changes_the_rebuild(tmp_path, monkeypatch):
+    row = "0.32386, 0.41696, 0.46769, 0.54885,"
+    text = TYPICAL_LIBERTY.read_text()
+    assert text.count(row) == 1
+    rebuilt = regenerate(tmp_path, monkeypatch, text.replace(row, row.replace("0.54885", "0.64885")))
+    committed = committed_models()
+    changed = [name for name in committed if rebuilt[name] != committed[name]]
+    assert len(changed) == 1
 
 
 # Errors
@@ -428,7 +458,8 @@ def test_errors_exit_2_with_one_line(case, tmp_path, run_main):
 
 def test_unknown_cell_name_fails(tmp_path, run_main):
     status, out, err = run_main(verilog.main, FLOPS, tmp_path, "sg13seq_nothing_1")
-    assert status == 2 and "no cell sg13seq_nothing_1 in" in err
+    assert (status, out) == (2, "")
+    assert err == f"verilog: unknown cell sg13seq_nothing_1, {FLOPS} does not hold it\n"
 
 
 def test_command_line_writes_named_cells(tmp_path, run_main):

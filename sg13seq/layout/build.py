@@ -15,10 +15,13 @@ from . import device, exact, finish, repair
 from . import place as placer
 from .grid import ACTIV, CONT, DCONT, M1, POLY, Diffusion, Fixed, Grid
 from .route import Net, Router, RoutingError
-from .template import Frame, Rect, centred
+from .template import Frame, Rect
 
 WIDENINGS = 6
 LAYER_NAMES = {M1: "Metal1", POLY: "GatPoly", CONT: "Cont", DCONT: "Cont", ACTIV: "Activ"}
+
+# Template layers that routing keeps clear of, in the order that the grid takes them
+TEMPLATE_LAYERS = {"Metal1": M1, "Activ": ACTIV, "Cont": CONT}
 
 
 @dataclass
@@ -43,21 +46,20 @@ class Layout:
         yield POWER, Rect(0, self.height - self.rails, self.width, self.height + self.rails)
 
 
+def supply_net(name, rect, frame):
+    """The rail that a template shape sits on, where it is metal or a contact, and None for the taps."""
+    if name == "Activ":
+        return None
+    return GROUND if rect.y0 + rect.y1 < frame.height else POWER
+
+
 def fixed_shapes(frame, placement):
     """Everything that routing keeps clear of, with its net, the drawn runs and the
     diffusions that take contacts."""
     rule = frame.rule
-    width = placement.width
-    fixed = [
-        Fixed(M1, Rect(0, -frame.rail_half, width, frame.rail_half), GROUND),
-        Fixed(M1, Rect(0, frame.height - frame.rail_half, width, frame.height + frame.rail_half), POWER),
-        Fixed(ACTIV, Rect(0, -frame.tap_half, width, frame.tap_half), None),
-        Fixed(ACTIV, Rect(0, frame.height - frame.tap_half, width, frame.height + frame.tap_half), None),
-    ]
-    for site in range(width // frame.site):
-        x = site * frame.site + frame.site // 2
-        fixed.append(Fixed(CONT, centred(x, 0, rule["Cnt.a"], rule["Cnt.a"]), GROUND))
-        fixed.append(Fixed(CONT, centred(x, frame.height, rule["Cnt.a"], rule["Cnt.a"]), POWER))
+    template = frame.template_shapes(placement.width)
+    fixed = [Fixed(layer, rect, supply_net(name, rect, frame))
+             for name, layer in TEMPLATE_LAYERS.items() for rect in template[name]]
 
     gate_net = {}
     for column in placement.gates:
@@ -204,8 +206,7 @@ def assemble(frame, cell, placement, report=print):
     layout = Layout(cell.name, placement.width, frame.height, rails=frame.rail_half, router=method)
     for name, rects in frame.template_shapes(placement.width).items():
         for rect in rects:
-            layout.add(name, rect, GROUND if name == "Metal1" and rect.y0 < 0 else
-                       POWER if name == "Metal1" else None)
+            layout.add(name, rect, supply_net(name, rect, frame) if name == "Metal1" else None)
     for picture in pictures:
         for rect in picture.activ:
             layout.add("Activ", rect)

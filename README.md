@@ -358,6 +358,31 @@ Two commands do all of it, from the repository's root on a machine with the kit 
 
 `make` also copies the freshly built CDL, LEF, Liberty, Verilog, upset report and `tech/devices.toml` into the committed folders. `make cell CELL=sg13seq_dfsbp_1` rebuilds one cell's GDS, CDL and LEF and nothing else. `make characterise` and `make upset` need the extracted netlists that `make extract` writes, and `make upset-cell CELL=NAME` studies one cell alone. `.ci/run` is what CI runs, and it ends with the time of every stage.
 
+## Command-line tools
+
+Every tool follows one exit rule. It exits with 0 when it ran and its checks pass, with 1 when a check that it makes fails, and with 2 when it could not run, for example on a missing or garbled input, an unknown cell or an unknown corner. A tool that could not run says why in one line on stderr that starts with its name, and a cell that no input describes is reported as `unknown cell NAME`, never as a missing file.
+
+| command | entry point | cells it takes |
+|---|---|---|
+| `python -m sg13seq cell NAME`, `python -m sg13seq all` | `sg13seq/__main__.py` | one cell of the library, or all |
+| `python -m sg13seq.kitcheck` | `sg13seq/kitcheck.py` | the proposed-cell table |
+| `python -m sg13seq.characterise` | `sg13seq/characterise.py` | `--cells` |
+| `python -m sg13seq.liberty` | `sg13seq/liberty.py` | `--cells` |
+| `python -m sg13seq.verilog` | `sg13seq/verilog.py` | cells of the Liberty file |
+| `python -m sg13seq.compare` | `sg13seq/compare.py` | every cell of each Liberty file |
+| `python -m sg13seq.crosscheck` | `sg13seq/crosscheck.py` | `--cells` |
+| `python -m sg13seq.diffusion` | `sg13seq/diffusion.py` | one cell |
+| `python -m sg13seq.neighbours` | `sg13seq/neighbours.py` | GDS files, each named after its cell |
+| `python -m sg13seq.upset` | `sg13seq/upset.py` | `--cells` |
+| `python -m sg13seq.upsetbench` | `sg13seq/upsetbench.py` | one cell |
+| `python -m sg13seq.upsetreport` | `sg13seq/upsetreport.py` | `--cells` |
+| `python -m sg13seq.scanbench` | `sg13seq/scanbench.py` | none, it takes the block's netlist |
+| `python -m sg13seq.blockreport` | `sg13seq/blockreport.py` | none, it takes the flow's results |
+| `tech/measure_kit.py` | `tech/measure_kit.py` | the kit cells that the rule table names |
+| `tech/measure_devices.py` | `tech/measure_devices.py` | none, it runs `tech/mobility.sp` |
+
+The Liberty files are read in one place, `sg13seq/libertyfile.py`, and the Boolean functions of the cells are parsed and evaluated in `sg13seq/expression.py`. Every ngspice process is started by `run_ngspice` in `sg13seq/characterise.py`, single-threaded and in a fresh run folder of its own.
+
 ## Sign-off
 
 `make test` needs OpenROAD-flow-scripts in `FLOW_HOME` for the block, and Icarus Verilog for its bench.

@@ -38,7 +38,7 @@ We rate a case high when it would lose a cell or a view or let a check pass on a
      - ``make`` built the datasheet from the committed upset report, while the study ran only inside ``signoff run``. After a change such as a wider slave keeper, the rebuilt datasheet was the old one, ``[[rebuilt]]`` matched it, and the release carried the previous cell's critical charge.
      - high
      - The study is a ``make`` step that runs once per build, and the report and datasheets are made from its output. The ``signoff`` benches re-simulate each cell's lowest node and its kit flop's, and print the study's cross-check misses.
-     - ``make upset`` in ``make test``, which writes the report that ``[[rebuilt]]`` compares with the committed one, and the spec rows qcrit and crosscheck of the three central cells in ``signoff run``, whose benches strike the lowest node-conditions again (CI run of RUNA); ``release:view:datasheet`` for the datasheets
+     - ``make upset`` in ``make test``, which writes the report that ``[[rebuilt]]`` compares with the committed one, and the spec rows qcrit and crosscheck of the three central cells in ``signoff run``, whose benches strike the lowest node-conditions again (CI run of ccbd0fb); ``release:view:datasheet`` for the datasheets
    * - 5
      - Set and reset in two-input gates
      - With RESET_B in the master's NAND2 and SET_B only in the slave's, asserting SET_B while CLK is high and 0 is stored leaves the master driving the slave through the open gate. Q stays 0 until CLK falls.
@@ -50,7 +50,7 @@ We rate a case high when it would lose a cell or a view or let a check pass on a
      - ``signoff run`` starts 8 bench runs at once and stops each at 30 minutes. Benches that opened a pool as large as the core count put 64 ngspice processes on 8 cores and timed out. The planted faults built the whole library with ``make`` on the one core that each copy gets, and timed out too.
      - medium
      - Each bench runs with one worker and states its ``minutes``. A fault's build regenerates only the cell that its patch touches.
-     - the spec check in the CI run of RUNA, whose six runs of the three upset benches each struck two node-conditions in one process after another; the pulse polarity fault, whose build ``make upset-cell CELL=sg13seq_sdfsbp_1`` studies that one cell; ``release:fault:d_e_swap``, ``release:fault:d_scd_swap``
+     - the spec check in the CI run of ccbd0fb, whose six runs of the three upset benches each struck two node-conditions in one process after another; the pulse polarity fault, whose build ``make upset-cell CELL=sg13seq_sdfsbp_1`` studies that one cell; ``release:fault:d_e_swap``, ``release:fault:d_scd_swap``
    * - 7
      - Slave-feedback fault on an unsure row
      - The fault was to be caught by the critical-charge margin of sg13seq_edfrbp_1. On the kit's sg13g2_dfrbp_1 at the slow corner the lowest node is at 7.0 fC, and cutting the slave feedback takes the slave node from 10.4 to 5.4 fC (*Design review of the sg13seq plan*, finding 7). If our margin row already failed on the clean copy the fault would prove nothing, and with a slave node 30 % heavier the cut would stay above 7.0 fC and pass unseen.
@@ -74,7 +74,7 @@ We rate a case high when it would lose a cell or a view or let a check pass on a
      - The upset bench left D and E open. With CLK low and 1 stored, a strike on an internal clock phase opens the slave gate for a moment, and the slave copies the master, which follows D. With D = 1 Q stays 1 and the node is reported as above 64 fC. The strike masking probe shows this on sg13g2_dfrbp_1 at the typical corner with a strike on ``clkneg``. No charge up to 64 fC upset it with D held at 1, and 29 fC did with D held at 0.
      - high
      - During every strike every data input is held at the complement of the stored value, for our cells and the kit's. Enable flops are struck at both levels of E and scan flops at both levels of SCE, and each node-condition stands in the study on its own.
-     - the strike masking probe (``doc/review/strike_masking.sh /tmp/probe``) for the case; ``tests/test_upset.py`` (every data input at the complement in all eight conditions of sg13seq_sdfsbp_1, both levels of E for sg13seq_edfrbp_1) and the study in the CI run of RUNA for the fix
+     - the strike masking probe (``doc/review/strike_masking.sh /tmp/probe``) for the case; ``tests/test_upset.py`` (every data input at the complement in all eight conditions of sg13seq_sdfsbp_1, both levels of E for sg13seq_edfrbp_1) and the study in the CI run of ccbd0fb for the fix
    * - R2
      - Glitch at a hold-still constraint
      - Constraints where Q must not change were placed at the point of failure with no margin. With E falling just before CLK, Q = 0 and D = 1, the master starts near its metastable point close to the failing offset, and Q can glitch before it settles to the right value. A test of the final state alone misses the glitch.
@@ -122,13 +122,13 @@ We rate a case high when it would lose a cell or a view or let a check pass on a
      - In sg13g2_dfrbp_1 the net between MP10 and MP11 has only p+ diffusion, floats near VDD with net2 and clkpos at 1, and the plan struck it with a current to VSS, which it cannot collect. The bisection and the sweep could then disagree on a clean build (*Design review of the sg13seq plan*, finding 16).
      - high
      - The strike's direction follows the diffusion kinds of the net: n+ only to VSS, p+ only from VDD, both towards the other rail from its level, none both ways. The bisection reads the kinds from the layout with KLayout's LayoutToNetlist and the level from a switch-level evaluation of the schematic. The sweep reads the kinds from the extracted netlist's device terminals and the level from the node voltage that it measures before the strike.
-     - ``tests/test_upset.py`` (each kind and level), ``tests/test_diffusion.py`` (layout and netlist agree on every net of the five flops, and net3 of sg13g2_dfrbp_1 is p+ only), ``tests/test_switchlevel.py``; the study's cross-check in the CI run of RUNA, and the pulse polarity fault, which inverts the bisection's direction on nets with both kinds and fails crosscheck_sdfsbp_1 in ``signoff run`` (faults)
+     - ``tests/test_upset.py`` (each kind and level), ``tests/test_diffusion.py`` (layout and netlist agree on every net of the five flops, and net3 of sg13g2_dfrbp_1 is p+ only), ``tests/test_switchlevel.py``; the study's cross-check in the CI run of ccbd0fb, and the pulse polarity fault, which inverts the bisection's direction on nets with both kinds and fails crosscheck_sdfsbp_1 in ``signoff run`` (faults)
    * - 19
      - Upset rows below what the method needs
      - Three CDLs of 18 and 19 struck nets, at 4 and 8 conditions a corner, give 752 node-conditions at two corners, each needing the 64 fC strike of both methods, and about 2,300 strikes against the plan's 1,800. A sweep run for each node-condition would load the models 752 times (*Design review of the sg13seq plan*, finding 19).
      - medium
      - The study's cost is counted from nets times conditions, and the sweep is one ngspice process for each cell and corner. The study prints its node-conditions, strikes and CPU time for each cell and corner.
-     - the study in the CI run of RUNA, and the README's budget table
+     - the study in the CI run of ccbd0fb, and the README's budget table
    * - 21
      - A sweep bracket of three octaves
      - A sweep downward by halves from 64 fC on a 10 fC node upsets at 64, 32 and 16 fC and holds at 8 fC. Read as the last charge that held and the first that upset, its bracket was 8 to 64 fC, so a bisection two or four times too high was no miss (*Design review of the sg13seq plan*, finding 21).

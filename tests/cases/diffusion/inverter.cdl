@@ -1,4 +1,4 @@
-* One inverter, drawn by hand in tests/test_diffusion.py. The output is spelled Out
+* One inverter, whose layout tests/test_diffusion.py draws with klayout.db. The output is spelled Out
 * here and OUT on its layout label.
 .SUBCKT inverter A Out VDD VSS
 *.PININFO A:I Out:O VDD:B VSS:B

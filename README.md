@@ -257,14 +257,46 @@ The plan prices the whole of CI for nine cells at two corners. The next table se
 | constraint tables | about 2,160 searches per corner, 4 transients of 2 ns each | 42 | 1,312 searches, 8,622 transients at 0.25 s, 36.2 | 122 |
 | capacitance, passive energy and leakage | not priced | | 588 runs, 1.9 | about 6 |
 | cross-check | not priced | | 1.1 | about 3 |
-| upset study of our cells | about 1,700 node-conditions | 27 | not built | 27, as priced |
-| upset study of the kit flops | rerun only when the kit or the bench changes | 0 | not built | 0 |
+| upset study of our cells | about 1,700 node-conditions | 27 | 752 node-conditions, 3,203 strikes, 12.6 | 38, for about 2,260 node-conditions |
+| upset study of the kit flops | rerun only when the kit or the bench changes | 0 | 520 node-conditions, 2,427 strikes, 9.7 | 27, for about 1,460 node-conditions of five flops |
 | block | one block | 5 | 5.0, in 181 s of wall (`taskset -c 0,1 make block` on dff3950) | about 5 |
 | signoff run | drc, lvs, abutment, extraction, logic, arcs and the benches | about 20 | 3.3, without benches | about 20, as priced |
-| planted faults | five | 5 | not built | 5, as priced |
-| total | | about 112 | 53.9 | about 223 |
+| planted faults | five | 5 | two, 110 s of wall in the faults check | 5, as priced |
+| total | | about 112 | 53.9, and 22.2 for the study | about 261 |
 
-The count of searches comes out as the plan has it. The delay transients number 2,842 rather than about 1,800, because each asynchronous arc is measured at both clock levels. What breaks the budget is the cost of each search. A search takes 6.6 transients against the plan's 4, because neighbouring points of a constraint table differ by 130 ps at the median and by up to 420 ps in the CI run of ae95665, and a transient takes 0.25 s against the 0.15 s that the plan's row implies, because a window must hold ramps of up to 4.2 ns. The delay tables cost 0.70 s a transient against 0.23 s, because their 10 ps print step runs over windows of up to 40 ns, which let the heaviest load settle before the energy is read. Nine cells at two corners would need about 223 CPU minutes, about 112 minutes on 2 cores, and the constraint tables alone, at 122 CPU minutes, would not fit in 60 minutes there. `release:ci:minutes` stays in `signoff/pending` with these figures.
+The count of searches comes out as the plan has it. The delay transients number 2,842 rather than about 1,800, because each asynchronous arc is measured at both clock levels. What breaks the budget is the cost of each search. A search takes 6.6 transients against the plan's 4, because neighbouring points of a constraint table differ by 130 ps at the median and by up to 420 ps in the CI run of ae95665, and a transient takes 0.25 s against the 0.15 s that the plan's row implies, because a window must hold ramps of up to 4.2 ns. The delay tables cost 0.70 s a transient against 0.23 s, because their 10 ps print step runs over windows of up to 40 ns, which let the heaviest load settle before the energy is read. The upset rows come from the 2-core run of ccbd0fb below. A strike cost 0.24 s there, counting the transients that load each held state and the model loads, against the plan's 0.12 s, because ngspice's step is held at 10 ps over the whole 1.5 ns window. Nine cells at two corners would need about 261 CPU minutes, about 130 minutes on 2 cores, and the constraint tables alone, at 122 CPU minutes, would not fit in 60 minutes there. `release:ci:minutes` stays in `signoff/pending` with these figures.
+
+The first whole runs with the study, the block and the faults were two runs of commit ccbd0fb on clean clones, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` and `HOME=$(mktemp -d) taskset -c 2-7 bash .ci/run`, which shared the machine with each other and with test runs on cores 2 to 7. Both passed. Sharing slowed them, so they bound CI's time from above: the characterisation took 99.7 CPU-minutes on 2 cores, where e64c9dd had taken 48.5. Times are in seconds, and CPU is user and system time together.
+
+| stage | 6 cores, wall | 6 cores, CPU | 2 cores, wall | 2 cores, CPU |
+|---|---|---|---|---|
+| tests | 125.5 | 134.4 | 119.5 | 123.4 |
+| kit-overlap check | 3.7 | 4.3 | 3.2 | 3.3 |
+| generation | 65.0 | 65.5 | 62.3 | 62.3 |
+| neighbours | 7.2 | 7.2 | 5.3 | 5.3 |
+| extraction | 4.6 | 7.6 | 5.3 | 6.9 |
+| characterisation | 1259.4 | 6313.3 | 3013.6 | 5984.0 |
+| upset study | 279.9 | 1627.1 | 677.6 | 1339.6 |
+| cross-check | 23.4 | 130.6 | 54.3 | 106.2 |
+| block | 147.5 | 419.2 | 204.7 | 334.3 |
+| block report and bench | 2.7 | 3.3 | 2.5 | 2.6 |
+| sign-off | 286.9 | 1072.0 | 539.4 | 1009.8 |
+| whole `.ci/run` | 2267 | | 4757 | |
+
+The study prints its own figures for each cell and corner. These are from the 2-core run.
+
+| cell | corner | node-conditions | strikes | CPU minutes |
+|---|---|---|---|---|
+| sg13seq_dfsbp_1 | typ_1p20V_25C | 72 | 330 | 1.18 |
+| sg13seq_dfsbp_1 | slow_1p08V_125C | 72 | 337 | 1.26 |
+| sg13seq_edfrbp_1 | typ_1p20V_25C | 152 | 603 | 2.35 |
+| sg13seq_edfrbp_1 | slow_1p08V_125C | 152 | 599 | 2.40 |
+| sg13seq_sdfsbp_1 | typ_1p20V_25C | 152 | 668 | 2.65 |
+| sg13seq_sdfsbp_1 | slow_1p08V_125C | 152 | 666 | 2.71 |
+| sg13g2_dfrbp_1 | typ_1p20V_25C | 68 | 363 | 1.22 |
+| sg13g2_dfrbp_1 | slow_1p08V_125C | 68 | 372 | 1.23 |
+| sg13g2_sdfrbp_1 | typ_1p20V_25C | 192 | 836 | 3.60 |
+| sg13g2_sdfrbp_1 | slow_1p08V_125C | 192 | 856 | 3.62 |
 
 ## Upset study
 
@@ -287,7 +319,7 @@ All strikes of a condition run in one single-threaded ngspice process, in its co
 
 ### Results
 
-The target is a lowest critical charge at least as high as that of the nearest shipped flop at both corners. The report lists the five lowest node-conditions of every cell and flop, and these are the lowest ones from the study in the CI run of RUNA.
+The target is a lowest critical charge at least as high as that of the nearest shipped flop at both corners. The report lists the five lowest node-conditions of every cell and flop, and these are the lowest ones from the study in the CI run of ccbd0fb.
 
 | cell | corner | lowest node-condition | critical charge, fC | nearest shipped flop, its lowest | critical charge, fC | margin, fC |
 |---|---|---|---|---|---|---|
@@ -302,7 +334,7 @@ In every cell the weakest node is the master's storage node while the master is 
 
 `signoff run` judges the margins through the locked spec rows qcrit_CELL and crosscheck_CELL. For each, the bench `python -m sg13seq.upsetbench CELL` strikes the study's lowest node-condition of the cell and of its nearest shipped flop again, with bisection and sweep, on the netlist that `signoff` extracted and with its models, and prints `qcrit_margin_fc` and `crosscheck_misses`, the study's misses of that cell and corner with the bench's own.
 
-Two planted faults guard the study, and `signoff run` plants each in a copy of the project. `tests/faults/qcrit_report_largest.patch` makes the selection of the lowest node-conditions take the largest, and the test with unequal nodes in both orders fails on it. `tests/faults/pulse_polarity.patch` turns the bisection's strike on a net with both diffusion kinds towards the rail that the net sits at. Its build, `make upset-cell CELL=sg13seq_sdfsbp_1`, studies that cell again, and the sweep disagrees on 97 node-conditions at each corner, so the spec row crosscheck_sdfsbp_1 fails.
+Two planted faults guard the study, and `signoff run` plants each in a copy of the project. `tests/faults/qcrit_report_largest.patch` makes the selection of the lowest node-conditions take the largest, and the test with unequal nodes in both orders fails on it. `tests/faults/pulse_polarity.patch` turns the bisection's strike on a net with both diffusion kinds towards the rail that the net sits at. Its build, `make upset-cell CELL=sg13seq_sdfsbp_1`, studies that cell again, and the sweep disagrees on 97 node-conditions at each corner, so the spec row crosscheck_sdfsbp_1 fails. Both were caught in the CI run of ccbd0fb, where the faults check took 110 s.
 
 `tests/test_upset.py` holds the hand check of the charge scale. A 10 fF capacitor held at VDD by a 1 GΩ resistor, whose 10 µs time constant the pulse cannot see, and read through a steep comparator, must be brought to VDD/2 by C · VDD/2 = 6.0 fC at 1.2 V. The study's bisection gives it within 10 % of that and the sweep's bracket holds it, so a factor of 2 in the pulse's scale or a strike in the wrong direction fails the test.
 

@@ -16,9 +16,9 @@ export PDK := ihp-sg13g2
 # Each stage prints its wall time and the CPU time of everything that it ran.
 STAGE = /usr/bin/time -f "stage $(1): %e s wall, %U s user, %S s system" sh -c '$(2)'
 
-.PHONY: all cell views devices test pytest kitcheck build-all neighbours extract characterise upset upset-cell crosscheck block block-report block-bench signoff pending clean
+.PHONY: all cell views devices test pytest kitcheck build-all neighbours extract characterise compare upset upset-cell crosscheck block block-report block-bench signoff pending clean
 
-all: build-all extract characterise upset views
+all: build-all extract characterise compare upset views
 
 $(PYTHON): pyproject.toml
 	$(PYTHON_HOST) -m venv $(VENV)
@@ -42,6 +42,11 @@ characterise: $(PYTHON)
 	@$(call STAGE,characterisation,$(PYTHON) -m sg13seq.characterise --cells $(CELLS) \
 	    && for corner in $(CORNERS); do $(PYTHON) -m sg13seq.liberty $$corner --cells $(CELLS) --lef build/lef || exit 1; done \
 	    && $(PYTHON) -m sg13seq.verilog build/lib/sg13seq_$(TYPICAL).lib build/verilog)
+
+# the kit's nearest flops on our bench, beside our Liberty and the kit's
+compare: $(PYTHON)
+	@$(call STAGE,kit comparison,$(PYTHON) -m sg13seq.characterise --kit-flops $(KIT_FLOPS) \
+	    && $(PYTHON) -m sg13seq.compare $(CORNERS:%=lib/sg13seq_%.lib) --out build/compare/kit_comparison.md)
 
 # critical charge of every node of our cells and of the kit's nearest flops, and its report
 upset: $(PYTHON)
@@ -89,6 +94,7 @@ views:
 	for corner in $(CORNERS); do cp build/lib/sg13seq_$$corner.lib lib/ || exit 1; done
 	for cell in $(CELLS); do cp build/verilog/$$cell.v verilog/ || exit 1; done
 	cp build/upset/upset.md doc/upset.md
+	cp build/compare/kit_comparison.md doc/kit_comparison.md
 
 devices: $(PYTHON)
 	$(PYTHON) tech/measure_devices.py
@@ -107,7 +113,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: pytest kitcheck build-all neighbours extract characterise upset crosscheck block block-report block-bench signoff
+test: pytest kitcheck build-all neighbours extract characterise compare upset crosscheck block block-report block-bench signoff
 
 clean:
 	rm -rf build

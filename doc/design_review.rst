@@ -62,7 +62,7 @@ We rate a case high when it would lose a cell or a view or let a check pass on a
      - Setup and hold taken on a 3 × 3 grid come out optimistic between its points. Rebuilt from any 3 × 3 subset of their 4 × 4 points, the kit's sg13g2_sdfrbp_1 D tables at the slow corner are off by 30 to 98 ps on the optimistic side, for example 551 ps against 649 ps for falling D at 1.263 ns data slew (*Design review of the sg13seq plan*, finding 8). The arcs check simulates at our own grid points, so it would pass.
      - high
      - All 16 points of the kit's constraint grid, each found by its own search, and counted in the budget.
-     - the committed Liberty (every constraint table is 4 × 4), the arcs check in the CI run of ae95665, and the budget in the README's section on characterisation, which ``release:ci:minutes`` keeps open
+     - the committed Liberty (every constraint table is 4 × 4), the arcs check in the CI run of ae95665, and the budget in *Run records and budget*, which ``release:ci:minutes`` keeps open
    * - 9
      - Next-release rows
      - Drive 4 and the retention-friendly variant belong to the next release. Keyed to a ``signoff`` check that nothing fails under, their rows would draw a demand for removal on every run, and yet they must stand so that the release waits for them.
@@ -85,8 +85,8 @@ We rate a case high when it would lose a cell or a view or let a check pass on a
      - CI budget
      - The revised budget summed to 121 CPU-minutes against its own 120, counted 200 constraint searches per cell and corner where the pin lists give 108 to 392, priced an upsetting node at 0.8 s where bisection and sweep take about 1.8 s, and left out about 24 minutes of fault builds that characterised. The recount of 135 to 160 CPU-minutes does not fit 60 minutes on 2 cores (*Design review of the sg13seq plan*, finding 10).
      - medium
-     - The table is recounted to about 112 CPU-minutes, fault builds never characterise, and the kit flops' study reruns only when the kit or the bench changes. The fit on 2 cores is measured, not assumed. The whole of CI with three cells characterised at both corners took 28.0 minutes under ``taskset -c 0,1`` on commit e64c9dd, 48.5 CPU-minutes of it characterisation. Priced at the measured cost of each kind of transient, nine cells at two corners come to about 223 CPU-minutes, because a search takes 6.6 transients where the plan counted 4 and a transient 0.25 s where it counted about 0.15 s.
-     - ``release:ci:minutes``, with the measured budget in the README's section on characterisation
+     - The table is recounted to about 112 CPU-minutes and fault builds never characterise. The kit flops are struck in every CI run like ours, since their study costs about as much as one of our cells. The fit on 2 cores is measured, not assumed. The whole of CI with three cells characterised at both corners took 28.0 minutes under ``taskset -c 0,1`` on commit e64c9dd, 48.5 CPU-minutes of it characterisation. Priced at the measured cost of each kind of transient, nine cells at two corners come to about 223 CPU-minutes, because a search takes 6.6 transients where the plan counted 4 and a transient 0.25 s where it counted about 0.15 s. With the upset study at the cost that the 2-core CI run of ccbd0fb measured, they come to about 261.
+     - ``release:ci:minutes``, with the measured budget in *Run records and budget*
    * - 11
      - Planted faults that crash their build
      - With D and E swapped in sg13seq_edfrbp_1, a ``make cell`` that characterised never stored 0 in the setup search of falling D, hit its 12-transient cap and crashed, and ``signoff`` counts a crash as no catch. D and SCD swapped in sg13seq_sdfsbp_1 failed the same way (*Design review of the sg13seq plan*, finding 11).
@@ -128,7 +128,7 @@ We rate a case high when it would lose a cell or a view or let a check pass on a
      - Three CDLs of 18 and 19 struck nets, at 4 and 8 conditions a corner, give 752 node-conditions at two corners, each needing the 64 fC strike of both methods, and about 2,300 strikes against the plan's 1,800. A sweep run for each node-condition would load the models 752 times (*Design review of the sg13seq plan*, finding 19).
      - medium
      - The study's cost is counted from nets times conditions, and the sweep is one ngspice process for each cell and corner. The study prints its node-conditions, strikes and CPU time for each cell and corner.
-     - the study in the CI run of ccbd0fb, and the README's budget table
+     - the study in the CI run of ccbd0fb, and the budget table in *Run records and budget*
    * - 21
      - A sweep bracket of three octaves
      - A sweep downward by halves from 64 fC on a 10 fC node upsets at 64, 32 and 16 fC and holds at 8 fC. Read as the last charge that held and the first that upset, its bracket was 8 to 64 fC, so a bisection two or four times too high was no miss (*Design review of the sg13seq plan*, finding 21).

@@ -1030,13 +1030,7 @@ def assemble(plan, jobs, outcomes):
     # Setup and hold
     for pin in plan.timing.data + plan.timing.selects:
         values = by_name[f"constraint_{pin}"][1].values
-        entry = {}
-        for kind in ("setup", "hold"):
-            entry[f"{kind}_rising"] = {}
-            for level, edge in ((1, "rise"), (0, "fall")):
-                cases = len(plan.timing.capture_cases(pin, level, kind == "setup"))
-                entry[f"{kind}_rising"][edge] = search_table(values, f"{kind}{edge}", cases)
-        cell["constraints"][pin] = entry
+        cell["constraints"][pin] = setup_and_hold(plan, pin, lambda name, cases: search_table(values, name, cases))
 
     # Recovery and removal
     for async_entry in plan.timing.asyncs:
@@ -1060,6 +1054,17 @@ def assemble(plan, jobs, outcomes):
     return cell
 
 
+def setup_and_hold(plan, pin, read):
+    """Setup and hold of one pin for each edge, each read from its searches by `read(name, cases)`."""
+    entry = {}
+    for kind in ("setup", "hold"):
+        entry[f"{kind}_rising"] = {}
+        for level, edge in ((1, "rise"), (0, "fall")):
+            cases = len(plan.timing.capture_cases(pin, level, kind == "setup"))
+            entry[f"{kind}_rising"][edge] = read(f"{kind}{edge}", cases)
+    return entry
+
+
 def assemble_kit(plan, jobs, outcomes):
     """The comparison's figures of one of the kit's flops at one corner, from its job outcomes.
 
@@ -1074,13 +1079,8 @@ def assemble_kit(plan, jobs, outcomes):
 
     pin = plan.DATA
     values = by_name[f"constraint_{pin}"][1].values
-    entry = {}
-    for kind in ("setup", "hold"):
-        entry[f"{kind}_rising"] = {}
-        for level, edge in ((1, "rise"), (0, "fall")):
-            cases = len(plan.timing.capture_cases(pin, level, kind == "setup"))
-            entry[f"{kind}_rising"][edge] = point_value(values, f"{kind}{edge}", cases, CONSTRAINT_POINT)
-    cell["constraints"] = {pin: entry}
+    cell["constraints"] = {pin: setup_and_hold(
+        plan, pin, lambda name, cases: point_value(values, name, cases, CONSTRAINT_POINT))}
 
     job, outcome = by_name["static"]
     cell["capacitance"], cell["passive"], cell["leakage"] = static_figures(plan, job, outcome.values)
@@ -1151,12 +1151,14 @@ def main(argv=None):
         twice = sorted({cell for cell in everything if everything.count(cell) > 1})
         if twice:
             raise CharacteriseError(f"{', '.join(twice)} named more than once")
+        for cell in arguments.cells:
+            timing.describe(cell)
+        descriptions = kit_descriptions(arguments.kit_flops)
         netlists = {}
         for cell in everything:
             netlists[cell] = arguments.netlists / f"{cell}.spice"
             if not netlists[cell].is_file():
                 raise CharacteriseError(f"there is no extracted netlist {netlists[cell]}")
-        descriptions = kit_descriptions(arguments.kit_flops)
         plans = []
         for name in chosen:
             plans += [Plan(cell, known[name], netlist=netlists[cell]) for cell in arguments.cells]
@@ -1191,7 +1193,7 @@ def main(argv=None):
         print(f"characterise: {len(plans)} cell-corners in {wall / 60:.2f} minutes on {arguments.workers} workers")
     except (CharacteriseError, timing.TimingError, rules.RulesError) as error:
         print(f"characterise: {error}", file=sys.stderr)
-        return 1
+        return 2
     return 0
 
 

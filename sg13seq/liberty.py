@@ -312,7 +312,7 @@ def write(corner, results, lef_folder, cells_file, generator):
     lines = [header(corner, generator)]
     for cell in results:
         if cell["name"] not in known:
-            raise LibertyError(f"{cell['name']} is not in {cells_file}")
+            raise LibertyError(f"unknown cell {cell['name']}, {cells_file} does not describe it")
         area = lef_area(Path(lef_folder) / f"{cell['name']}.lef")
         lines += cell_text(cell, known[cell["name"]], area)
     lines.append("}")
@@ -340,9 +340,9 @@ def main(argv=None):
                 raise LibertyError(f"the results of {name} cannot be read: {error}") from error
         generator = f"python -m sg13seq.liberty {arguments.corner} from build/characterise/{arguments.corner}"
         text = write(known[arguments.corner], results, arguments.lef, characterise.timing.CELLS_FILE, generator)
-    except (LibertyError, characterise.CharacteriseError, KeyError) as error:
+    except (LibertyError, characterise.CharacteriseError, characterise.timing.TimingError, KeyError) as error:
         print(f"liberty: {error}", file=sys.stderr)
-        return 1
+        return 2
     arguments.out.mkdir(parents=True, exist_ok=True)
     target = arguments.out / f"{LIBRARY}_{arguments.corner}.lib"
     target.write_text(text)

@@ -388,19 +388,25 @@ def test_kit_results_of_the_ideal_flop(tmp_path):
 
 def test_kit_flop_without_a_netlist_fails(tmp_path, run_main):
     assert run_main(ch.main, "--kit-flops", "sg13g2_dfrbp_1", "--netlists", tmp_path) == \
-        (1, "", f"characterise: there is no extracted netlist {tmp_path / 'sg13g2_dfrbp_1.spice'}\n")
+        (2, "", f"characterise: there is no extracted netlist {tmp_path / 'sg13g2_dfrbp_1.spice'}\n")
 
 
 def test_unknown_kit_flop_fails(tmp_path, run_main):
     (tmp_path / "nokit_dff.spice").write_text(".subckt nokit_dff Q Q_N CLK D VDD VSS\n.ends\n")
     status, out, err = run_main(ch.main, "--kit-flops", "nokit_dff", "--netlists", tmp_path)
-    assert (status, out) == (1, "")
+    assert (status, out) == (2, "")
     assert re.fullmatch(r"characterise: unknown cell nokit_dff, there is no cell nokit_dff in \S+\.lib\n", err), err
 
 
 def test_cell_named_twice_fails(run_main):
     assert run_main(ch.main, "--cells", "sg13seq_dfsbp_1", "--kit-flops", "sg13seq_dfsbp_1") == \
-        (1, "", "characterise: sg13seq_dfsbp_1 named more than once\n")
+        (2, "", "characterise: sg13seq_dfsbp_1 named more than once\n")
+
+
+def test_unknown_cell_of_ours_is_named_before_its_netlist(tmp_path, run_main):
+    status, out, err = run_main(ch.main, "--cells", "nosuch", "--netlists", tmp_path)
+    assert (status, out) == (2, "")
+    assert err.startswith("characterise: unknown cell nosuch"), err
 
 
 def test_no_cell_at_all_fails(run_main):

@@ -108,21 +108,21 @@ def test_cell_without_leakage_fails(tmp_path):
 def test_cell_missing_from_the_functions_fails(tmp_path):
     cell = results()
     cell["name"] = "nokit_dff"
-    with pytest.raises(liberty.LibertyError, match="nokit_dff is not in"):
+    with pytest.raises(liberty.LibertyError, match="unknown cell nokit_dff"):
         written(tmp_path, cell)
 
 
-def test_missing_or_garbled_results_exit_1(tmp_path, capsys):
-    assert liberty.main(["typ_1p20V_25C", "--cells", "ideal_flop", "--results", str(tmp_path)]) == 1
+def test_missing_or_garbled_results_exit_2(tmp_path, capsys):
+    assert liberty.main(["typ_1p20V_25C", "--cells", "ideal_flop", "--results", str(tmp_path)]) == 2
     assert "cannot be read" in capsys.readouterr().err
     folder = tmp_path / "typ_1p20V_25C"
     folder.mkdir()
     (folder / "ideal_flop.json").write_text("{not json")
-    assert liberty.main(["typ_1p20V_25C", "--cells", "ideal_flop", "--results", str(tmp_path)]) == 1
+    assert liberty.main(["typ_1p20V_25C", "--cells", "ideal_flop", "--results", str(tmp_path)]) == 2
 
 
-def test_unknown_corner_exits_1(tmp_path, capsys):
-    assert liberty.main(["nokit_corner", "--cells", "ideal_flop", "--results", str(tmp_path)]) == 1
+def test_unknown_corner_exits_2(tmp_path, capsys):
+    assert liberty.main(["nokit_corner", "--cells", "ideal_flop", "--results", str(tmp_path)]) == 2
     assert "unknown corner" in capsys.readouterr().err
 
 

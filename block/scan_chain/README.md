@@ -95,4 +95,4 @@ The bench prints one line per failed check and a last line `scan_chain_tb: PASS,
 
 ## What the block found
 
-The first runs of the block put the LEF port of each cell's first input 0.115 µm from the cell's left side. In a run of `make block` on the netlist and configuration of commit dff3950 with the LEF of 129d39f, on 8 cores, the router landed a Via1 on the end of sg13seq_edfrbp_1's E port, and the landing came 0.145 µm from the output pin of an sg13g2_xor2_1 beside it, under M1.b's 0.18 µm. Detailed routing then spent 752 s and 64 iterations on three Metal1 spacing violations that it could not remove, and OpenROAD-flow-scripts finished without an error. Our LEF now gives a pin's Metal1 within 0.235 µm of a side as obstruction, and the same netlist routes clean in `.ci/run` of dff3950. The main README's section on routing explains the band.
+The first runs of the block put the LEF port of each cell's first input 0.115 µm from the cell's left side. In a run of `make block` on the netlist and configuration of commit dff3950 with the LEF of 129d39f, on 8 cores, the router landed a Via1 on the end of sg13seq_edfrbp_1's E port, and the landing came 0.145 µm from the output pin of an sg13g2_xor2_1 beside it, under M1.b's 0.18 µm. Detailed routing then spent 752 s and 64 iterations on three Metal1 spacing violations that it could not remove, and OpenROAD-flow-scripts finished without an error. Our LEF now gives a pin's Metal1 within 0.235 µm of a side as obstruction, and the same netlist routes clean in `.ci/run` of dff3950. The section on layout in the library's README explains the band.

@@ -233,3 +233,21 @@ The count of searches comes out as the plan has it. The delay transients number 
 The upset rows come from the 2-core run of ccbd0fb above, and the planted faults' 110 s from the CI run of ccbd0fb. A strike cost 0.24 s there, counting the transients that load each held state and the model loads, against the plan's 0.12 s, because ngspice's step is held at 10 ps over the whole 1.5 ns window.
 
 Nine cells at two corners would need about 261 CPU minutes, about 130 minutes on 2 cores, and the constraint tables alone, at 122 CPU minutes, would not fit in 60 minutes there. `release:ci:minutes` stays in `signoff/pending` with these figures.
+
+## Kit comparison and clock pulse widths
+
+The CI run of aef22ed (`HOME=$(mktemp -d) bash .ci/run` on a clean clone, 8 cores) ran `make compare` in 109.6 s of wall time and 473.2 s of CPU time, user and system together. The kit flops on our bench took these, and *Kit comparison* holds the figures that came out. There, our clock-to-Q is 1.22 to 1.34 times that of the kit flop on our bench at the middle of the grid and 1.27 to 1.51 times at the fast point, over the three cells, both corners and the four edges.
+
+| kit flop | corner | transients | CPU minutes |
+|---|---|---|---|
+| sg13g2_dfrbp_1 | typ_1p20V_25C | 123 | 1.37 |
+| sg13g2_sdfrbp_1 | typ_1p20V_25C | 198 | 2.12 |
+| sg13g2_dfrbp_1 | slow_1p08V_125C | 125 | 1.52 |
+| sg13g2_sdfrbp_1 | slow_1p08V_125C | 199 | 2.71 |
+
+In the same run the clock pulse widths of sg13seq_dfsbp_1 at typ_1p20V_25C and the first index, 0.0186 ns, came out as below, and the Liberty keeps the larger of each pair.
+
+| pulse | storing 0 | storing 1 | Liberty |
+|---|---|---|---|
+| CLK low | 142 ps | 138 ps | 142 ps |
+| CLK high | 112 ps | 108 ps | 112 ps |

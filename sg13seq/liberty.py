@@ -326,11 +326,16 @@ def main(argv=None):
     parser.add_argument("--results", type=Path, default=ROOT / "build" / "characterise")
     parser.add_argument("--lef", type=Path, default=ROOT / "lef")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "lib")
+    parser.add_argument("--cells-file", type=Path, default=characterise.timing.CELLS_FILE)
     arguments = parser.parse_args(argv)
     try:
         known = characterise.corners()
         if arguments.corner not in known:
             raise LibertyError(f"unknown corner {arguments.corner}; the corners are {', '.join(known)}")
+        described = functions(arguments.cells_file)
+        for name in arguments.cells:
+            if name not in described:
+                raise LibertyError(f"unknown cell {name}, {arguments.cells_file} does not describe it")
         results = []
         for name in arguments.cells:
             path = arguments.results / arguments.corner / f"{name}.json"
@@ -339,7 +344,7 @@ def main(argv=None):
             except (OSError, json.JSONDecodeError) as error:
                 raise LibertyError(f"the results of {name} cannot be read: {error}") from error
         generator = f"python -m sg13seq.liberty {arguments.corner} from build/characterise/{arguments.corner}"
-        text = write(known[arguments.corner], results, arguments.lef, characterise.timing.CELLS_FILE, generator)
+        text = write(known[arguments.corner], results, arguments.lef, arguments.cells_file, generator)
     except (LibertyError, characterise.CharacteriseError, characterise.timing.TimingError, KeyError) as error:
         print(f"liberty: {error}", file=sys.stderr)
         return 2

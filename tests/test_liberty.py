@@ -113,17 +113,24 @@ def test_cell_missing_from_the_functions_fails(tmp_path):
 
 
 def test_missing_or_garbled_results_exit_2(tmp_path, capsys):
-    assert liberty.main(["typ_1p20V_25C", "--cells", "ideal_flop", "--results", str(tmp_path)]) == 2
+    arguments = ["--cells-file", str(CELLS), "--results", str(tmp_path)]
+    assert liberty.main(["typ_1p20V_25C", "--cells", "ideal_flop", *arguments]) == 2
     assert "cannot be read" in capsys.readouterr().err
     folder = tmp_path / "typ_1p20V_25C"
     folder.mkdir()
     (folder / "ideal_flop.json").write_text("{not json")
-    assert liberty.main(["typ_1p20V_25C", "--cells", "ideal_flop", "--results", str(tmp_path)]) == 2
+    assert liberty.main(["typ_1p20V_25C", "--cells", "ideal_flop", *arguments]) == 2
 
 
 def test_unknown_corner_exits_2(tmp_path, capsys):
     assert liberty.main(["nokit_corner", "--cells", "ideal_flop", "--results", str(tmp_path)]) == 2
     assert "unknown corner" in capsys.readouterr().err
+
+
+def test_unknown_cell_is_named_before_its_results(tmp_path, capsys):
+    assert liberty.main(["typ_1p20V_25C", "--cells", "nosuch", "--results", str(tmp_path)]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith("liberty: unknown cell nosuch,") and err.count("\n") == 1, err
 
 
 def test_results_without_a_pin_capacitance_fail(tmp_path):

@@ -278,7 +278,7 @@ Every tool follows one exit rule. It exits with 0 when it ran and its checks pas
 | `python -m sg13seq cell NAME`, `python -m sg13seq all` | `sg13seq/__main__.py` | one cell of the library, or all |
 | `python -m sg13seq.kitcheck` | `sg13seq/kitcheck.py` | the proposed-cell table |
 | `python -m sg13seq.characterise` | `sg13seq/characterise.py` | `--cells` for ours, `--kit-flops` for the kit's flops on the reduced plan |
-| `python -m sg13seq.liberty` | `sg13seq/liberty.py` | `--cells` |
+| `python -m sg13seq.liberty` | `sg13seq/liberty.py` | `--cells`, each described in `--cells-file` |
 | `python -m sg13seq.verilog` | `sg13seq/verilog.py` | cells of the Liberty file |
 | `python -m sg13seq.compare` | `sg13seq/compare.py` | every cell of each Liberty file, with the kit flops' results from `--kit-results` and the report to `--out` |
 | `python -m sg13seq.crosscheck` | `sg13seq/crosscheck.py` | `--cells` |

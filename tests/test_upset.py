@@ -296,3 +296,13 @@ def test_report_without_a_study_exits_2(tmp_path, run_main):
                                 "--study", tmp_path, "--out", tmp_path / "upset.md")
     assert (status, out) == (2, "")
     assert err.startswith("upsetreport: ") and "no study" in err and err.count("\n") == 1, err
+
+
+def test_a_margin_against_a_node_above_the_top_is_a_target_miss_in_either_order():
+    never, found = upset.Result(64.0, None, 1, True), upset.Result(9.6, 10.0, 8, True)
+    for ours, kit in ((never, found), (found, never)):
+        assert upsetreport.margin(ours, kit) is None
+        assert upsetreport.target_misses([{"margin": upsetreport.margin(ours, kit)}])
+    assert upsetreport.margin(found, upset.Result(11.0, 11.5, 8, True)) == pytest.approx(-1.5)
+    assert upsetreport.margin(upset.Result(11.0, 11.5, 8, True), found) == pytest.approx(1.5)
+    assert upsetbench.value(never) == upset.TOP_FC and upsetbench.value(found) == 10.0

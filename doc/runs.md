@@ -95,36 +95,6 @@ In the tables of the CI run of ae95665 the leakage over the window was under 1 %
 
 The 1,312 searches took 4 to 11 transients each, 6.4 on average, and none reached the limit of 12 (CI run of ae95665, counted from the run folders). With the reference runs of the push-out limit, the constraint tables took 6.6 transients a search.
 
-### Liberty against Liberty
-
-This table set our committed Liberty files against the kit's own Liberty, so its two sides came from different benches. It is kept as a record of that run. The CI run of commit ae95665 rebuilt our Liberty from source and matched it through `[[rebuilt]]`, and `python -m sg13seq.compare lib/sg13seq_typ_1p20V_25C.lib lib/sg13seq_slow_1p08V_125C.lib` printed the figures below beside the kit's Liberty of the same corner for each cell's nearest shipped flop, one table per corner, merged here. Delays are at the middle of the grid (0.3294 ns clock slew, 0.0648 pF), and setup is at 0.51636 ns on both pins.
-
-| cell | figure | typical, ours | typical, kit's | slow, ours | slow, kit's |
-|---|---|---|---|---|---|
-| sg13seq_dfsbp_1 | CLK to Q rise (ps) | 549 | 465 | 826 | 697 |
-| sg13seq_dfsbp_1 | CLK to Q fall (ps) | 519 | 415 | 786 | 638 |
-| sg13seq_dfsbp_1 | CLK to Q_N rise (ps) | 556 | 435 | 835 | 655 |
-| sg13seq_dfsbp_1 | CLK to Q_N fall (ps) | 514 | 441 | 773 | 667 |
-| sg13seq_dfsbp_1 | setup of D rise (ps) | 150 | 186 | 240 | 285 |
-| sg13seq_dfsbp_1 | setup of D fall (ps) | 143 | 171 | 226 | 237 |
-| sg13seq_dfsbp_1 | CLK capacitance (fF) | 3.18 | 2.80 | 3.07 | 2.61 |
-| sg13seq_edfrbp_1 | CLK to Q rise (ps) | 577 | 465 | 869 | 697 |
-| sg13seq_edfrbp_1 | CLK to Q fall (ps) | 500 | 415 | 767 | 638 |
-| sg13seq_edfrbp_1 | CLK to Q_N rise (ps) | 519 | 435 | 781 | 655 |
-| sg13seq_edfrbp_1 | CLK to Q_N fall (ps) | 508 | 441 | 766 | 667 |
-| sg13seq_edfrbp_1 | setup of D rise (ps) | 214 | 186 | 320 | 285 |
-| sg13seq_edfrbp_1 | setup of D fall (ps) | 217 | 171 | 301 | 237 |
-| sg13seq_edfrbp_1 | CLK capacitance (fF) | 3.08 | 2.80 | 2.98 | 2.61 |
-| sg13seq_sdfsbp_1 | CLK to Q rise (ps) | 570 | 467 | 864 | 698 |
-| sg13seq_sdfsbp_1 | CLK to Q fall (ps) | 502 | 416 | 773 | 638 |
-| sg13seq_sdfsbp_1 | CLK to Q_N rise (ps) | 517 | 432 | 781 | 649 |
-| sg13seq_sdfsbp_1 | CLK to Q_N fall (ps) | 511 | 435 | 776 | 657 |
-| sg13seq_sdfsbp_1 | setup of D rise (ps) | 254 | 252 | 362 | 395 |
-| sg13seq_sdfsbp_1 | setup of D fall (ps) | 160 | 224 | 242 | 346 |
-| sg13seq_sdfsbp_1 | CLK capacitance (fF) | 3.29 | 2.94 | 3.18 | 2.75 |
-
-The nearest shipped flop of sg13seq_dfsbp_1 and sg13seq_edfrbp_1 is sg13g2_dfrbp_1, and that of sg13seq_sdfsbp_1 is sg13g2_sdfrbp_1. Our clock-to-Q was 15 to 28 % longer than the kit's Liberty at both corners. Setup was shorter than the kit's for the D flop and for the scan flop's falling D, and longer for the enable flop, whose mux and input NAND stand before the master.
-
 ## Upset study
 
 ### Results

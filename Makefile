@@ -16,7 +16,7 @@ export PDK := ihp-sg13g2
 # Each stage prints its wall time and the CPU time of everything that it ran.
 STAGE = /usr/bin/time -f "stage $(1): %e s wall, %U s user, %S s system" sh -c '$(2)'
 
-.PHONY: all cell views devices test pytest kitcheck build-all neighbours extract characterise compare upset upset-cell crosscheck block block-report block-bench signoff pending clean
+.PHONY: all cell views devices test pytest kitcheck build-all neighbours extract characterise compare upset upset-cell crosscheck liberty-cases block block-report block-bench signoff pending clean
 
 all: build-all extract characterise compare upset views
 
@@ -61,6 +61,10 @@ upset-cell: $(PYTHON)
 crosscheck: $(PYTHON)
 	@$(call STAGE,cross-check,$(PYTHON) -m sg13seq.crosscheck build/characterise --corner $(TYPICAL))
 
+# Liberty figures in the conditions where probes found them wrong, against the committed Liberty
+liberty-cases: $(PYTHON)
+	@$(call STAGE,Liberty cases,$(PYTHON) -m pytest -q -rfEx tests/extracted)
+
 # the scan chain block through OpenROAD-flow-scripts, always from an empty work folder
 block:
 	@$(call STAGE,block,test -n "$$FLOW_HOME" || { echo "FLOW_HOME is not set" >&2; exit 2; }; \
@@ -100,7 +104,7 @@ devices: $(PYTHON)
 	$(PYTHON) tech/measure_devices.py
 
 pytest: $(PYTHON)
-	@$(call STAGE,tests,$(PYTHON) -m pytest -q)
+	@$(call STAGE,tests,$(PYTHON) -m pytest -q --ignore=tests/extracted)
 
 kitcheck: $(PYTHON)
 	@$(call STAGE,kitcheck,$(PYTHON) -m sg13seq.kitcheck)
@@ -113,7 +117,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: pytest kitcheck build-all neighbours extract characterise compare upset crosscheck block block-report block-bench signoff
+test: pytest kitcheck build-all neighbours extract characterise compare upset crosscheck liberty-cases block block-report block-bench signoff
 
 clean:
 	rm -rf build

@@ -32,6 +32,7 @@ LOAD_SPREAD = (3, 0, 6)
 MARGIN_NS = 0.005
 MARGIN_SHARE = 0.05
 ENERGY_TOLERANCE = 0.10
+CAPACITANCE_TOLERANCE = 0.05
 
 # Pass marks of a transient, as shares of VDD or of the reference delay
 FINAL_BAND = 0.10
@@ -43,6 +44,7 @@ THRESHOLD = 0.5
 LOAD_RISE = 0.1
 INPUT_RAMP = 0.02
 SETTLED_SPAN = 0.1
+PRINT_STEP = 0.01
 
 # A tested edge that misses its planned 50 % time by more than this means a broken deck
 PLACEMENT_NS = 0.001
@@ -59,8 +61,8 @@ def full_ramp(slew):
     return slew / 0.6
 
 
-def margin(value):
-    return max(MARGIN_NS, MARGIN_SHARE * abs(value))
+def margin(value, least=MARGIN_NS):
+    return max(least, MARGIN_SHARE * abs(value))
 
 
 # Waveforms and their judgement
@@ -196,6 +198,7 @@ class Bench:
     inputs_at: float = 0.0
     ready: float = 0.0
     stop: float = 0.0
+    step: float = PRINT_STEP
     marks: dict = field(default_factory=dict)
 
     def edge(self, pin, when, ramp, level):
@@ -237,7 +240,8 @@ def source(pin, start, edges, vdd):
 
 
 def columns(inputs):
-    return [f"v({pin.lower()})" for pin in inputs] + ["v(q)", "v(q_n)", "i(vvdd)"]
+    return ([f"v({pin.lower()})" for pin in inputs] + ["v(q)", "v(q_n)", "i(vvdd)"]
+            + [f"i(v{pin.lower()})" for pin in inputs])
 
 
 def deck(cell, corner, netlist, ports, inputs, bench):
@@ -250,7 +254,7 @@ def deck(cell, corner, netlist, ports, inputs, bench):
     lines += [source(pin, bench.start[pin], bench.edges[pin], corner.vdd) for pin in inputs]
     lines += [f"c{node.lower()} {node} 0 {bench.load:g}p" for node in ("Q", "Q_N")]
     lines += [f"xdut {' '.join(ports)} {cell}",
-              f".tran 10p {bench.stop:.6f}n",
+              f".tran {bench.step * 1000:g}p {bench.stop:.6f}n",
               ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {WAVES_FILE} {' '.join(columns(inputs))}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -308,12 +312,13 @@ class LimitCheck:
     point: str
     value: float
     conditions: list
+    least: float = MARGIN_NS
 
     def runs(self):
         return [bench for condition in self.conditions for bench in condition.benches.values()]
 
     def decide(self, found, vdd):
-        delta = margin(self.value)
+        delta = margin(self.value, self.least)
         outcomes = {"above": [], "below": []}
         for condition in self.conditions:
             expectation = condition.expectation
@@ -386,6 +391,53 @@ class LoadCheck:
         return f"{expected:.5f} pJ (ΔC·VDD²)", f"{measured:.5f} pJ", "agrees" if agrees else "disagrees"
 
 
+@dataclass
+class CapacitanceCheck:
+    """Charge over swing of one input, rising and falling, the larger of its conditions against
+    the table's rise and fall capacitance in pF."""
+    figure: str
+    point: str
+    pin: str
+    value: tuple
+    benches: list
+
+    def runs(self):
+        return self.benches
+
+    def measure(self, found, vdd):
+        """The larger rise and fall capacitance of the benches, in pF."""
+        measured = []
+        for bench in self.benches:
+            waves = found[bench.name]
+            check_placement(waves, bench, vdd)
+            verdict = judge(waves, Expectation(bench.marks["stored"], False, bench.ready), vdd)
+            if not verdict.passed:
+                raise CrossCheckError(f"{bench.name}: the outputs moved ({verdict.reason})")
+            (rise_begin, rise_end), (fall_begin, fall_end) = bench.marks["windows"]
+            measured.append((-pin_charge(waves, self.pin, rise_begin, rise_end) / vdd,
+                             pin_charge(waves, self.pin, fall_begin, fall_end) / vdd))
+        larger = [max(values) for values in zip(*measured)]
+        if min(larger) <= 0:
+            raise CrossCheckError(f"{self.figure}: a charge runs the wrong way")
+        return larger
+
+    def decide(self, found, vdd):
+        larger = self.measure(found, vdd)
+        agrees = all(abs(table - charge) <= CAPACITANCE_TOLERANCE * charge
+                     for table, charge in zip(self.value, larger))
+        shown_pair = "rise {:.3f} fF, fall {:.3f} fF"
+        return (shown_pair.format(*(1000 * value for value in self.value)),
+                shown_pair.format(*(1000 * value for value in larger)), "agrees" if agrees else "disagrees")
+
+
+def pin_charge(waves, pin, begin, end):
+    """Charge into an input's source over [begin, end], in pC."""
+    inside = (waves.time >= begin) & (waves.time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise CrossCheckError(f"the window {begin:.3f}-{end:.3f} ns holds too few time points")
+    return np.trapezoid(waves[f"i(v{pin.lower()})"][inside], waves.time[inside]) * 1e3
+
+
 def internal_energy(waves, bench, vdd):
     begin, end = bench.marks["window"]
     expectation = Expectation(stored=1, moves=True, watch_from=begin, pushout=False)
@@ -415,14 +467,18 @@ def check_placement(waves, bench, vdd):
 
 
 class CellChecks:
-    """The checks of one cell at one corner, built from its results and timing roles."""
+    """The checks of one cell at one corner, built from its results and timing roles.
 
-    def __init__(self, cell, corner, results, roles):
+    `least` is the smallest margin of a limit and `step` the print step of every bench."""
+
+    def __init__(self, cell, corner, results, roles, least=MARGIN_NS, step=PRINT_STEP):
         self.cell = cell
         self.corner = corner
         self.results = results
         self.roles = roles
         self.inputs = list(roles.inputs)
+        self.least = least
+        self.step = step
 
     def settling(self, load):
         """Time for the outputs to settle after an edge, tail included, in ns.
@@ -447,25 +503,34 @@ class CellChecks:
             raise CrossCheckError(f"{self.cell}: {'.'.join(map(str, keys))} is not a number")
         return float(entry)
 
-    def prepared(self, name, prior, levels, clock_high=False, asserted=None, load=characterise.LOADS[0]):
-        """The clock stores `prior`, then the inputs move to `levels`.
+    def prepared(self, name, prior, levels, clock_high=False, asserted=None, load=characterise.LOADS[0],
+                 loaded_by=None):
+        """The clock stores `prior`, then the inputs move to `levels`. With `loaded_by`, an
+        asynchronous pin, the clock stores the complement and a pulse on that pin stores `prior`.
 
         Each step waits until the outputs have settled. The master of these flops still
         draws tens of uA 0.3 ns after its data moves, which would otherwise leak into
         the event energy and disturb the tested edges."""
+        if loaded_by is not None and loaded_by.forces != prior:
+            raise CrossCheckError(f"{self.cell}: {loaded_by.pin} cannot store {prior}")
         start = {pin: 0 for pin in self.inputs}
-        start.update(self.roles.load_case(prior))
+        start.update(self.roles.load_case(prior if loaded_by is None else 1 - prior))
         if asserted is not None:
             start[asserted.pin] = asserted.active
         clock = self.roles.clock
         start[clock] = 0
-        bench = Bench(name, start, {pin: [] for pin in self.inputs}, load)
-        load_fall = LOAD_RISE + self.settling(load)
-        bench.inputs_at = load_fall + self.corner.settle / 2
-        bench.ready = bench.inputs_at + self.corner.settle
+        bench = Bench(name, start, {pin: [] for pin in self.inputs}, load, step=self.step)
+        loaded = LOAD_RISE + self.settling(load)
         bench.edge(clock, LOAD_RISE, INPUT_RAMP, 1)
         if not clock_high:
-            bench.edge(clock, load_fall, INPUT_RAMP, 0)
+            bench.edge(clock, loaded, INPUT_RAMP, 0)
+        if loaded_by is not None:
+            asserted_at = loaded + self.corner.settle / 2
+            loaded = asserted_at + self.settling(load)
+            bench.edge(loaded_by.pin, asserted_at, INPUT_RAMP, loaded_by.active)
+            bench.edge(loaded_by.pin, loaded, INPUT_RAMP, 1 - loaded_by.active)
+        bench.inputs_at = loaded + self.corner.settle / 2
+        bench.ready = bench.inputs_at + self.corner.settle
         for pin, level in levels.items():
             if pin != clock and level != start[pin]:
                 bench.edge(pin, bench.inputs_at, INPUT_RAMP, level)
@@ -473,16 +538,18 @@ class CellChecks:
 
     # Setup, hold, recovery and removal
 
-    def limit_benches(self, name, pin, level, before_clock, prior, levels, offsets, asserted=None):
+    def limit_benches(self, name, pin, level, before_clock, prior, levels, offsets, asserted=None,
+                      at_point=CONSTRAINT_POINT, loaded_by=None):
         """Benches of one condition: the pin's edge at each offset from the clock's rising edge."""
-        i, j = CONSTRAINT_POINT
+        i, j = at_point
         data_ramp = full_ramp(characterise.CONSTRAINT_SLEWS[i])
         clock_ramp = full_ramp(characterise.CONSTRAINT_SLEWS[j])
         span = max(abs(offset) for offset in offsets.values())
         sign = -1 if before_clock else 1
         benches = {}
         for role, offset in offsets.items():
-            bench = self.prepared(f"{name}.{role}", prior, {**levels, pin: 1 - level}, asserted=asserted)
+            bench = self.prepared(f"{name}.{role}", prior, {**levels, pin: 1 - level}, asserted=asserted,
+                                  loaded_by=loaded_by)
             at = bench.ready + span + data_ramp / 2
             when = at + sign * offset
             bench.edge(self.roles.clock, at, clock_ramp, 1)
@@ -492,31 +559,40 @@ class CellChecks:
             benches[role] = bench
         return benches, at - clock_ramp / 2, bench.inputs_at + INPUT_RAMP
 
-    def offsets(self, value, moves):
-        i, j = CONSTRAINT_POINT
+    def offsets(self, value, moves, at_point=CONSTRAINT_POINT):
+        i, j = at_point
         ramps = full_ramp(characterise.CONSTRAINT_SLEWS[i]) + full_ramp(characterise.CONSTRAINT_SLEWS[j])
-        delta = margin(value)
+        delta = margin(value, self.least)
         found = {"above": value + delta, "below": value - delta}
         if moves:
             found["reference"] = self.corner.settle / 2 + ramps / 2
         return found
 
-    def capture_check(self, kind, pin, edge):
+    def capture_check(self, kind, pin, edge, at_point=CONSTRAINT_POINT, loaded_by=None):
+        """Setup or hold of one edge of a pin, under every case that the function gives it, or
+        with `loaded_by` only under the cases whose prior value that asynchronous pin stores."""
         before_clock = kind == "setup"
         level = {"rise": 1, "fall": 0}[edge]
-        i, j = CONSTRAINT_POINT
+        i, j = at_point
         value = self.number("constraints", pin, f"{kind}_rising", edge, i, j)
         cases = self.roles.capture_cases(pin, level, before_clock)
+        if loaded_by is not None:
+            cases = [case for case in cases if case.prior == loaded_by.forces]
+            if not cases:
+                raise CrossCheckError(f"{self.cell}: no case of {kind} {pin} {edge} starts from the value "
+                                      f"that {loaded_by.pin} stores")
         conditions = []
         for case in cases:
             label = f"Q={case.stored}" if len(cases) > 1 else ""
             name = f"{kind}.{pin}.{edge}.{case.stored}"
+            offsets = self.offsets(value, case.moves, at_point)
             benches, clock_start, inputs_set = self.limit_benches(name, pin, level, before_clock, case.prior,
-                                                                  dict(case.levels), self.offsets(value, case.moves))
+                                                                  dict(case.levels), offsets, at_point=at_point,
+                                                                  loaded_by=loaded_by)
             watch = clock_start if case.moves else inputs_set
             conditions.append(Condition(label, Expectation(case.stored, case.moves, watch), benches,
                                         self.roles.clock))
-        return LimitCheck(f"{kind} {pin} {edge}", point(CONSTRAINT_POINT), value, conditions)
+        return LimitCheck(f"{kind} {pin} {edge}", point(at_point), value, conditions, self.least)
 
     def async_check(self, kind, entry):
         release = 1 - entry.active
@@ -533,7 +609,7 @@ class CellChecks:
                                                               levels, self.offsets(value, moves), asserted=entry)
         watch = clock_start if moves else inputs_set
         condition = Condition("", Expectation(stored, moves, watch), benches, self.roles.clock)
-        return LimitCheck(f"{kind} {entry.pin} {edge}", point(CONSTRAINT_POINT), value, [condition])
+        return LimitCheck(f"{kind} {entry.pin} {edge}", point(CONSTRAINT_POINT), value, [condition], self.least)
 
     def capture_checks(self, kind, pin):
         """Setup or hold of a data or select pin, for each edge that its table has."""
@@ -552,7 +628,7 @@ class CellChecks:
         The table keeps the worst case, so every case must pass above it and one fail below."""
         value = self.number("pulse", pin, edge, PULSE_POINT)
         ramp = full_ramp(characterise.CONSTRAINT_SLEWS[PULSE_POINT])
-        delta = margin(value)
+        delta = margin(value, self.least)
         conditions = []
         for label, prior, levels, stored, clock_level in cases:
             benches = {}
@@ -569,7 +645,7 @@ class CellChecks:
                 benches[role] = bench
             expectation = Expectation(stored, True, at - ramp / 2, pushout=False)
             conditions.append(Condition(label, expectation, benches, pin))
-        return LimitCheck(figure, str(PULSE_POINT), value, conditions)
+        return LimitCheck(figure, str(PULSE_POINT), value, conditions, self.least)
 
     def pulse_checks(self):
         clock = self.roles.clock
@@ -586,6 +662,30 @@ class CellChecks:
                      for clock_level in (0, 1)]
             found.append(self.pulse_check(f"pulse {entry.pin} {name}", entry.pin, edge, entry.active, cases))
         return found
+
+    # Pin capacitance
+
+    def capacitance_check(self, pin, levels, stored, slew_index=DELAY_POINT[0]):
+        """One input rising and then falling at each clock level, with `levels` on the other
+        inputs and `stored` held, against the larger charge of the two."""
+        value = (self.number("capacitance", pin, 0), self.number("capacitance", pin, 1))
+        ramp = full_ramp(characterise.SLEWS[slew_index])
+        benches = []
+        for clock_level in (0, 1):
+            bench = self.prepared(f"capacitance.{pin}.{clock_level}", stored, levels, clock_high=bool(clock_level))
+            if levels.get(pin, bench.start[pin]) != 0:
+                raise CrossCheckError(f"{self.cell}: {pin} must start low")
+            rise = bench.ready + ramp / 2
+            fall = rise + ramp + 2 * self.corner.settle
+            bench.edge(pin, rise, ramp, 1)
+            bench.edge(pin, fall, ramp, 0)
+            bench.stop = fall + ramp / 2 + 2 * self.corner.settle
+            bench.marks = {"stored": stored,
+                           "windows": ((rise - ramp / 2, fall - ramp / 2), (fall - ramp / 2, bench.stop)),
+                           "edges": [(pin, rise, True), (pin, fall, False)]}
+            benches.append(bench)
+        shown_levels = " ".join(f"{name}={level}" for name, level in sorted(levels.items()))
+        return CapacitanceCheck(f"capacitance {pin} ({shown_levels})", point((slew_index,)), pin, value, benches)
 
     # Internal energy of the clock-to-Q rise
 
@@ -722,7 +822,10 @@ def run_all(plans, out, workers):
 
 
 def shown(check):
-    return f"{check.value:.4f}" if hasattr(check, "value") else "-"
+    value = getattr(check, "value", None)
+    if isinstance(value, (int, float)):
+        return f"{value:.4f}"
+    return "-" if value is None else " ".join(f"{part:.4g}" for part in value)
 
 
 def report(rows, cpu, wall, runs):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sg13seq import crosscheck
+from sg13seq import characterise, crosscheck, timing
 from sg13seq.crosscheck import CrossCheckError, Expectation, Waves
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -175,3 +175,74 @@ def test_missing_results_exit_2_with_one_line(tmp_path, run_main):
     status, out, err = run_main(crosscheck.main, tmp_path / "nowhere", "--out", tmp_path / "out")
     assert (status, out) == (2, "")
     assert err == f"crosscheck: there are no results in {tmp_path / 'nowhere' / 'typ_1p20V_25C'}\n"
+
+
+# Pin capacitance
+
+def capacitance(tmp_path, cell, table_ff=(10.0, 10.0)):
+    """The capacitance check of D on one of the ideal loads: its larger rise and fall in fF, and its verdict."""
+    corner = characterise.corners()["typ_1p20V_25C"]
+    roles = timing.describe("ideal_flop", IDEAL / "cells.toml")
+    results = {"capacitance": {"D": [value / 1000 for value in table_ff]}}
+    check = crosscheck.CellChecks(cell, corner, results, roles).capacitance_check("D", {"D": 0}, 0)
+    netlist = (CASES / "capacitors.sp").resolve()
+    ports = crosscheck.subckt_ports(netlist, cell)
+    found = {}
+    for bench in check.runs():
+        text = crosscheck.deck(cell, corner, netlist, ports, roles.inputs, bench)
+        found[bench.name], _ = crosscheck.simulate(text, tmp_path / bench.name, crosscheck.columns(roles.inputs),
+                                                   bench.stop)
+    larger = [1000 * value for value in check.measure(found, corner.vdd)]
+    return larger, check.decide(found, corner.vdd)[2]
+
+
+def test_capacitance_of_a_plain_capacitor(tmp_path):
+    larger, verdict = capacitance(tmp_path, "plain_load")
+    assert larger == pytest.approx([10.0, 10.0], rel=0.01)
+    assert verdict == "agrees"
+
+
+@pytest.mark.parametrize("cell", ["clock_high_load", "clock_low_load"])
+def test_capacitance_takes_the_larger_clock_level(tmp_path, cell):
+    larger, verdict = capacitance(tmp_path, cell, (15.0, 15.0))
+    assert larger == pytest.approx([15.0, 15.0], rel=0.01)
+    assert verdict == "agrees"
+
+
+@pytest.mark.parametrize("table_ff, verdict", [((10.4, 10.0), "agrees"), ((10.6, 10.0), "disagrees"),
+                                              ((10.0, 9.6), "agrees"), ((10.0, 9.4), "disagrees")])
+def test_capacitance_tolerance(tmp_path, table_ff, verdict):
+    assert capacitance(tmp_path, "plain_load", table_ff)[1] == verdict
+
+
+def test_capacitance_missing_from_the_results_fails():
+    corner = characterise.corners()["typ_1p20V_25C"]
+    roles = timing.describe("ideal_flop", IDEAL / "cells.toml")
+    checks = crosscheck.CellChecks("ideal_flop", corner, {"capacitance": {}}, roles)
+    with pytest.raises(CrossCheckError, match="lack capacitance.D"):
+        checks.capacitance_check("D", {"D": 0}, 0)
+
+
+# State stored by an asynchronous pin, and the print step
+
+def test_prior_stored_by_a_reset_pulse():
+    corner = characterise.corners()["typ_1p20V_25C"]
+    roles = timing.describe("sg13seq_edfrbp_1")
+    [reset] = roles.asyncs
+    checks = crosscheck.CellChecks("sg13seq_edfrbp_1", corner, {}, roles, step=0.002)
+    bench = checks.prepared("loaded", 0, {"D": 0, "E": 1, "RESET_B": 1}, loaded_by=reset)
+    assert roles.next_value(bench.start, 0) == 1
+    [(clock_fall, _, _)] = [edge for edge in bench.edges["CLK"] if edge[2] == 0]
+    (asserted, _, low), (released, _, high) = sorted(bench.edges["RESET_B"])
+    assert (low, high) == (0, 1)
+    assert clock_fall < asserted < released < bench.inputs_at
+    assert bench.edges["D"] == [(bench.inputs_at, crosscheck.INPUT_RAMP, 0)]
+    assert ".tran 2p " in crosscheck.deck("sg13seq_edfrbp_1", corner, Path("x.spice"), [], roles.inputs, bench)
+
+
+def test_reset_cannot_store_a_one():
+    corner = characterise.corners()["typ_1p20V_25C"]
+    roles = timing.describe("sg13seq_edfrbp_1")
+    checks = crosscheck.CellChecks("sg13seq_edfrbp_1", corner, {}, roles)
+    with pytest.raises(CrossCheckError, match="RESET_B cannot store 1"):
+        checks.prepared("loaded", 1, {}, loaded_by=roles.asyncs[0])

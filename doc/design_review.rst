@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table carries the sixteen findings of *Design review of the sg13seq plan* of its first two rounds (numbers 1 to 16), one row each, and the two findings of its third round that the upset study answers (numbers 19 and 21). Two more cases found on a second reading of *sg13seq architecture* are rows R1 and R2, the three cases of the first generated cell that led to the new layout engine are rows E1 to E3, the NWell edge that a routed block found at our cells' sides is row E4, and the pin ports that the scan chain block found too near a side are row E5. Each row says in short how the plan failed, how much harm that would have done, what we changed and what covers it. A cover is a run, named by its command, a test, or a row of the project's pending list (``signoff/pending``) that stands until that run exists and passes. The layout engine and the three central cells, sg13seq_dfsbp_1, sg13seq_edfrbp_1 and sg13seq_sdfsbp_1, are built and characterised at both corners. The drawn checks of ``signoff`` and its logic, liberty and arcs checks pass on all three, and they cover rows E1 and E2 in part and rows 1, 3 and 8. The scan chain block is placed and routed in ``make test``. The upset study runs in ``make test`` too, and ``signoff`` judges its margins and cross-check through the spec rows, while the static retention bench and the datasheets are still pending rows.
+This table carries the sixteen findings of *Design review of the sg13seq plan* of its first two rounds (numbers 1 to 16), one row each, and the two findings of its third round that the upset study answers (numbers 19 and 21). Two more cases found on a second reading of *sg13seq architecture* are rows R1 and R2, the three cases of the first generated cell that led to the new layout engine are rows E1 to E3, the NWell edge that a routed block found at our cells' sides is row E4, the pin ports that the scan chain block found too near a side are row E5, and two Liberty figures that probes of the characterised cells found wrong are rows L1 and L2. Each row says in short how the plan failed, how much harm that would have done, what we changed and what covers it. A cover is a run, named by its command, a test, or a row of the project's pending list (``signoff/pending``) that stands until that run exists and passes. The layout engine and the three central cells, sg13seq_dfsbp_1, sg13seq_edfrbp_1 and sg13seq_sdfsbp_1, are built and characterised at both corners. The drawn checks of ``signoff`` and its logic, liberty and arcs checks pass on all three, and they cover rows E1 and E2 in part and rows 1, 3 and 8. The scan chain block is placed and routed in ``make test``. The upset study runs in ``make test`` too, and ``signoff`` judges its margins and cross-check through the spec rows, while the static retention bench and the datasheets are still pending rows.
 
 We rate a case high when it would lose a cell or a view or let a check pass on a wrong cell, medium when a run would fail or stall where it should pass, and low when only the bookkeeping would be wrong.
 
@@ -165,3 +165,15 @@ We rate a case high when it would lose a cell or a view or let a check pass on a
      - high
      - The side edge and the overhang are measured on all 84 row cells of the kit, which must share one edge, and our NWell keeps that edge across the cell. The abutment check's neighbours are the fillers and the kit cells whose N-type Activ or NWell comes nearest a side, as many as its junction limit allows.
      - ``tests/test_neighbours.py`` and ``tests/test_measure_kit.py``; ``signoff run`` (abutment with the 39 kit cells that ``python -m sg13seq.neighbours`` chooses, and drc)
+   * - L1
+     - SCD load in scan shift
+     - SCD of sg13seq_sdfsbp_1 loads 6.17 fF with SCE high. The Liberty gave 2.17 fF.
+     - high
+     - Capacitance at every select and clock level, the largest kept.
+     - ``make liberty-cases``
+   * - L2
+     - Setup after a reset
+     - The first capture after RESET_B in sg13seq_edfrbp_1 needs 14 ps more setup. A 50 ps step moved a hold 2 ps.
+     - high
+     - Priors stored by the pin too, and timed searches at 10 ps.
+     - ``make liberty-cases``

@@ -254,8 +254,8 @@ def report(label, names):
 
 
 def transient(stop, fine=False):
-    """A transient whose print step, under which ngspice holds its time step, is 10 ps for
-    delays and slews and grows with the window where only a pass, a level or a charge is read.
+    """A transient whose print step, under which ngspice holds its time step, is 10 ps where an
+    edge is timed and grows with the window where only a pass, a level or a charge is read.
     A 20-80 % slew of 33 ps read with a 67 ps step came out 71 ps."""
     step = FINE_STEP if fine else max(FINE_STEP, stop / STEPS)
     return ["reset", f"tran {number(step)}n {number(stop)}n", "let const.runs = const.runs + 1"]
@@ -271,6 +271,11 @@ class Check:
     reference: str = ""
     pushout: bool = True
 
+    @property
+    def timed(self):
+        """Whether the check times the output edges, which needs the delay tables' print step."""
+        return self.moves and self.pushout
+
     def program(self, vdd):
         lines = ["let ok = 1", "let last = length(time) - 1"]
         for node, value in (("Q", self.stored), ("Q_N", 1 - self.stored)):
@@ -279,7 +284,7 @@ class Check:
                 lines += [f"if {end} < {number((1 - SETTLED) * vdd)}", "let ok = 0", "end"]
             else:
                 lines += [f"if {end} > {number(SETTLED * vdd)}", "let ok = 0", "end"]
-        if self.moves and self.pushout:
+        if self.timed:
             for node, value, name in (("Q", self.stored, "tq"), ("Q_N", 1 - self.stored, "tqn")):
                 limit = f"{number(self.clock_at * 1e-9)} + {PUSHOUT} * const.{self.reference}_{name}"
                 lines += ["if ok = 1", *measure(name, crossing(node, DELAY_THRESHOLD, vdd, value, self.still_from)),
@@ -324,12 +329,12 @@ class Search:
         for name, (base, sign) in sorted(self.moving.items()):
             loop += [f"let moved = {number(base)} + {sign} * const.x", f"alterparam {name} = $&moved"]
         if self.grow is None:
-            loop += transient(self.stop)
+            loop += transient(self.stop, fine=self.check.timed)
         else:
             # the window ends a fixed time after the searched edge, so short offsets run short
             loop += [f"let window = ({number(self.grow)} + const.x) * 1e-9",
                      f"if window < {number(self.stop * 1e-9)}", f"let window = {number(self.stop * 1e-9)}", "end"]
-            step = max(FINE_STEP, (self.grow + self.high) / STEPS)
+            step = FINE_STEP if self.check.timed else max(FINE_STEP, (self.grow + self.high) / STEPS)
             loop += ["reset", f"tran {number(step)}n $&window", "let const.runs = const.runs + 1"]
         loop += self.check.program(vdd)
         loop += ["let const.count = const.count + 1",
@@ -513,8 +518,10 @@ class Plan:
 
     # Shared waveform parts
 
-    def waves(self, prior_levels, levels, clock_high=False, edges=EDGES, asserted=None, ready=SETTING):
-        """The stored value loaded by a clock pulse, then the inputs set at `ready`."""
+    def waves(self, prior_levels, levels, clock_high=False, edges=EDGES, asserted=None, ready=SETTING,
+              loaded_by=None):
+        """The stored value loaded by a clock pulse, then the inputs set at `ready`. With `loaded_by`,
+        an asynchronous pin, a pulse on that pin follows the clock pulse and ends just before `ready`."""
         start = {pin: 0 for pin in self.inputs}
         start.update(prior_levels)
         if asserted is not None:
@@ -523,7 +530,12 @@ class Plan:
         start[clock] = 0
         waves = Waves(self.inputs, start, edges)
         waves.edge(clock, PRELOAD_RISE, FAST, 1)
-        waves.edge(clock, ready - 0.15, FAST, 1 if clock_high else 0)
+        if loaded_by is None:
+            waves.edge(clock, ready - 0.15, FAST, 1 if clock_high else 0)
+        else:
+            waves.edge(clock, SETTING - 0.15, FAST, 1 if clock_high else 0)
+            waves.edge(loaded_by.pin, SETTING - 0.1, FAST, loaded_by.active)
+            waves.edge(loaded_by.pin, ready - 0.1, FAST, 1 - loaded_by.active)
         for pin, level in levels.items():
             if pin != clock and level != start[pin]:
                 waves.edge(pin, ready, FAST, level)
@@ -622,7 +634,7 @@ class Plan:
         values = dict(fixed)
         for parameter_name, (base, sign) in moving.items():
             values[parameter_name] = base + sign * high
-        lines = [f"* reference {name}", *alter(values), *transient(stop),
+        lines = [f"* reference {name}", *alter(values), *transient(stop, fine=True),
                  "let ok = 1", "let last = length(time) - 1"]
         for node, value, tag in (("Q", check.stored, "tq"), ("Q_N", 1 - check.stored, "tqn")):
             end = f"v({node})[last]"
@@ -634,22 +646,33 @@ class Plan:
                   f'echo "@ {name} reference $&const.{name}_tq"', "destroy all"]
         return lines
 
-    def constraint_searches(self, prefix, pin, level, before_clock, cases, asserted=None, still=None,
+    def priors(self, cases):
+        """Each case with its prior value stored by the clock, and again by every asynchronous pin
+        that forces that value, as (case, pin or None)."""
+        found = []
+        for case in cases:
+            found.append((case, None))
+            found += [(case, entry) for entry in self.timing.asyncs if entry.forces == case.prior]
+        return found
+
+    def constraint_searches(self, prefix, pin, level, before_clock, conditions, asserted=None, still=None,
                             points=None, limit=MAX_TRANSIENTS, bracket=None):
-        """Searches of every case on the 4 x 4 grid, each warm-started from its neighbours."""
+        """Searches of every (case, pin that stores its prior) on the 4 x 4 grid, each warm-started
+        from its neighbours."""
         program, searches = [], 0
         clock = self.timing.clock
         sign = -1 if before_clock else 1
         measured = set()
-        for index, case in enumerate(cases):
+        for index, (case, loaded_by) in enumerate(conditions):
             results = {}
+            ready = SETTING if loaded_by is None else SETTING + self.corner.settle
             for j, clock_slew in enumerate(CONSTRAINT_SLEWS):
                 for i, data_slew in enumerate(CONSTRAINT_SLEWS):
                     if points is not None and (i, j) not in points:
                         continue
                     rc, rd = ramp(clock_slew), ramp(data_slew)
                     high = self.corner.settle / 2 + (rc + rd) / 2
-                    at = SETTING + 0.05 + high + rd / 2
+                    at = ready + 0.05 + high + rd / 2
                     stop = at + rc / 2 + self.corner.settle
                     grow = None if before_clock else at + rd / 2 + self.corner.settle
                     longest = stop if before_clock else max(stop, grow + high)
@@ -657,7 +680,9 @@ class Plan:
                     levels[pin] = 1 - level
                     if asserted is not None:
                         levels[asserted.pin] = asserted.active
-                    waves = self.waves(self.timing.load_case(case.prior), levels, asserted=asserted)
+                    prior = case.prior if loaded_by is None else 1 - case.prior
+                    waves = self.waves(self.timing.load_case(prior), levels, asserted=asserted, ready=ready,
+                                       loaded_by=loaded_by)
                     waves.edge(clock, at, rc, 1)
                     waves.edge(pin, at, rd, level)
                     fixed = waves.parameters(stop)
@@ -667,7 +692,7 @@ class Plan:
                     moving = {moving_name: (at, sign)}
                     moves = case.moves if still is None else not still
                     reference = f"r{prefix}{index}{j}"
-                    check = Check(case.stored, moves, at, (at - rc / 2) if moves else SETTING + 0.1, reference)
+                    check = Check(case.stored, moves, at, (at - rc / 2) if moves else ready + 0.1, reference)
                     if moves and reference not in measured:
                         program += self.reference_program(reference, fixed, moving, high, longest, check)
                         measured.add(reference)
@@ -685,8 +710,8 @@ class Plan:
         program, searches = [], 0
         for level, edge in ((1, "rise"), (0, "fall")):
             for kind, before_clock in (("setup", True), ("hold", False)):
-                cases = self.timing.capture_cases(pin, level, before_clock)
-                lines, count = self.constraint_searches(f"{kind}{edge}", pin, level, before_clock, cases,
+                conditions = self.priors(self.timing.capture_cases(pin, level, before_clock))
+                lines, count = self.constraint_searches(f"{kind}{edge}", pin, level, before_clock, conditions,
                                                         points=points)
                 program += lines
                 searches += count
@@ -701,7 +726,7 @@ class Plan:
         removal = timing.Case(case.levels, entry.forces, entry.forces)
         for kind, before_clock, chosen, still in (("recovery", True, recovery, False),
                                                   ("removal", False, removal, True)):
-            lines, count = self.constraint_searches(kind, entry.pin, release, before_clock, [chosen],
+            lines, count = self.constraint_searches(kind, entry.pin, release, before_clock, [(chosen, None)],
                                                     asserted=entry, still=still)
             program += lines
             searches += count
@@ -761,6 +786,33 @@ class Plan:
 
     # Pin capacitance, passive energy and leakage
 
+    def toggles(self, toggled=None):
+        """Every input toggle of the static job as (pin, clock level, select tag, levels, stored, slew indices).
+
+        Each input is toggled at every level of the select pins other than itself. Where the
+        selects are at the levels that load the stored value, all slews are run, for the passive
+        energy, and elsewhere only the middle one, for the capacitance. The tag names the selects
+        that differ from the load levels."""
+        clock = self.timing.clock
+        plain = [(clock, None, 0)]
+        for pin in self.timing.data + self.timing.selects:
+            plain += [(pin, 0, 0), (pin, 1, 0)]
+        plain += [(entry.pin, 0, entry.forces) for entry in self.timing.asyncs]
+        found = []
+        for pin, clock_level, stored in plain:
+            if toggled is not None and pin not in toggled:
+                continue
+            loaded = self.timing.load_case(stored)
+            found.append((pin, clock_level, "", loaded, stored, range(len(SLEWS))))
+            others = [select for select in self.timing.selects if select != pin]
+            for bits in itertools.product((0, 1), repeat=len(others)):
+                fixed = {select: bit for select, bit in zip(others, bits) if bit != loaded[select]}
+                if fixed:
+                    tag = "".join(f"{select}{bit}" for select, bit in sorted(fixed.items()))
+                    found.append((pin, clock_level, tag, self.timing.held_levels(stored, fixed), stored,
+                                  [len(SLEWS) // 2]))
+        return found
+
     def static_job(self, toggled=None, loading=QUIET):
         """Each input, or each of `toggled`, toggled where the outputs stay, and the supply current of every
         state, loaded for `loading` after the inputs are set."""
@@ -769,25 +821,17 @@ class Plan:
             raise CharacteriseError(f"{self.cell}: the leakage states need the extracted netlist")
         nodes = [f"xdut.{net}" for net in nets(self.netlist, self.cell)] + self.outputs
         clock = self.timing.clock
-        toggles = [(clock, None, self.timing.load_case(0), 0)]
-        for pin in self.timing.data + self.timing.selects:
-            for clock_level in (0, 1):
-                toggles.append((pin, clock_level, self.timing.load_case(0), 0))
-        for entry in self.timing.asyncs:
-            toggles.append((entry.pin, 0, self.timing.load_case(entry.forces), entry.forces))
-        if toggled is not None:
-            toggles = [toggle for toggle in toggles if toggle[0] in toggled]
-        for pin, clock_level, levels, stored in toggles:
-            for i, slew in enumerate(SLEWS):
-                r = ramp(slew)
+        for pin, clock_level, tag, levels, stored, indices in self.toggles(toggled):
+            for i in indices:
+                r = ramp(SLEWS[i])
                 first = SETTING + self.corner.settle + r / 2
                 second = first + r + self.corner.settle
                 stop = second + r / 2 + self.corner.settle
-                waves = self.waves(levels, levels, clock_high=bool(clock_level))
+                waves = self.waves(self.timing.load_case(stored), levels, clock_high=bool(clock_level))
                 start = 0 if pin == clock else levels[pin]
                 waves.edge(pin, first, r, 1 - start)
                 waves.edge(pin, second, r, start)
-                label = f"toggle.{pin}.{'x' if clock_level is None else clock_level}.{i}"
+                label = f"toggle.{pin}.{'x' if clock_level is None else clock_level}{'.' + tag if tag else ''}.{i}"
                 times[label] = (first, second, second - first, stop - second + r / 2, start)
                 program += alter(waves.parameters(stop))
                 program += transient(stop)
@@ -965,22 +1009,29 @@ def static_figures(plan, job, values):
     """Pin capacitance, passive energy and the leakage of every state."""
     vdd = plan.vdd
     capacitance, passive, leakage = {}, {}, []
+    middle = len(SLEWS) // 2
     for label in sorted({label.rpartition(".")[0] for label, _ in values if label.startswith("toggle.")}):
-        _, pin, clock_level = label.split(".")
-        rises, falls, charges = [], [], []
+        _, pin, clock_level, *selects = label.split(".")
+        edges = {}
         for i in range(len(SLEWS)):
             point = f"{label}.{i}"
-            start = job.times[point][4]
-            up, down = (1, 2) if start == 0 else (2, 1)
-            rises.append(energy(values, point, up, vdd, LOADS[0]))
-            falls.append(energy(values, point, down, vdd, LOADS[0]))
-            # the source's current is negative while it charges the pin
-            charges.append((-values[(point, f"c{up}")] / vdd * 1e12, values[(point, f"c{down}")] / vdd * 1e12))
+            if point in job.times:
+                edges[i] = (1, 2) if job.times[point][4] == 0 else (2, 1)
+
+        # the larger capacitance of every clock and select level, at the middle slew;
+        # the source's current is negative while it charges the pin
+        up, down = edges[middle]
+        point = f"{label}.{middle}"
+        charge = [-values[(point, f"c{up}")] / vdd * 1e12, values[(point, f"c{down}")] / vdd * 1e12]
+        capacitance[pin] = worse(capacitance[pin], charge) if pin in capacitance else charge
+
+        # passive energy only with the selects at their load levels, where every slew is run
+        if selects:
+            continue
+        rises = [energy(values, f"{label}.{i}", edges[i][0], vdd, LOADS[0]) for i in range(len(SLEWS))]
+        falls = [energy(values, f"{label}.{i}", edges[i][1], vdd, LOADS[0]) for i in range(len(SLEWS))]
         when = None if clock_level == "x" else (plan.timing.clock if clock_level == "1" else f"!{plan.timing.clock}")
         passive.setdefault(pin, []).append({"when": when, "rise": rises, "fall": falls})
-        middle = charges[len(charges) // 2]
-        if pin not in capacitance or clock_level == "0":
-            capacitance[pin] = middle
     for (label, name), value in sorted(values.items()):
         if label.startswith("leak."):
             _, bits, stored = label.split(".")
@@ -1060,7 +1111,7 @@ def setup_and_hold(plan, pin, read):
     for kind in ("setup", "hold"):
         entry[f"{kind}_rising"] = {}
         for level, edge in ((1, "rise"), (0, "fall")):
-            cases = len(plan.timing.capture_cases(pin, level, kind == "setup"))
+            cases = len(plan.priors(plan.timing.capture_cases(pin, level, kind == "setup")))
             entry[f"{kind}_rising"][edge] = read(f"{kind}{edge}", cases)
     return entry
 

@@ -569,28 +569,34 @@ class CellChecks:
         return found
 
     def capture_check(self, kind, pin, edge, at_point=CONSTRAINT_POINT, loaded_by=None):
-        """Setup or hold of one edge of a pin, under every case that the function gives it, or
-        with `loaded_by` only under the cases whose prior value that asynchronous pin stores."""
+        """Setup or hold of one edge of a pin under every case that the function gives it, each with
+        its prior stored by the clock and again by every asynchronous pin that forces that prior, as
+        the table takes the worse of them. With `loaded_by`, only the priors that this pin stores."""
         before_clock = kind == "setup"
         level = {"rise": 1, "fall": 0}[edge]
         i, j = at_point
         value = self.number("constraints", pin, f"{kind}_rising", edge, i, j)
         cases = self.roles.capture_cases(pin, level, before_clock)
-        if loaded_by is not None:
-            cases = [case for case in cases if case.prior == loaded_by.forces]
-            if not cases:
-                raise CrossCheckError(f"{self.cell}: no case of {kind} {pin} {edge} starts from the value "
-                                      f"that {loaded_by.pin} stores")
-        conditions = []
+        priors = []
         for case in cases:
-            label = f"Q={case.stored}" if len(cases) > 1 else ""
-            name = f"{kind}.{pin}.{edge}.{case.stored}"
+            if loaded_by is None:
+                priors.append((case, None))
+            priors += [(case, entry) for entry in self.roles.asyncs
+                       if entry.forces == case.prior and loaded_by in (None, entry)]
+        if not priors:
+            raise CrossCheckError(f"{self.cell}: no case of {kind} {pin} {edge} starts from the value "
+                                  f"that {loaded_by.pin} stores")
+        conditions = []
+        for case, entry in priors:
+            parts = [f"Q={case.stored}"] if len(cases) > 1 else []
+            parts += [f"after {entry.pin}"] if entry is not None and loaded_by is None else []
+            name = f"{kind}.{pin}.{edge}.{case.stored}" + ("" if entry is None else f".{entry.pin}")
             offsets = self.offsets(value, case.moves, at_point)
             benches, clock_start, inputs_set = self.limit_benches(name, pin, level, before_clock, case.prior,
                                                                   dict(case.levels), offsets, at_point=at_point,
-                                                                  loaded_by=loaded_by)
+                                                                  loaded_by=entry)
             watch = clock_start if case.moves else inputs_set
-            conditions.append(Condition(label, Expectation(case.stored, case.moves, watch), benches,
+            conditions.append(Condition(", ".join(parts), Expectation(case.stored, case.moves, watch), benches,
                                         self.roles.clock))
         return LimitCheck(f"{kind} {pin} {edge}", point(at_point), value, conditions, self.least)
 

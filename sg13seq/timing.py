@@ -97,6 +97,15 @@ class CellTiming:
                 return {**self.idle(), **others}
         raise TimingError(f"{self.name}: no data levels store {stored}")
 
+    def held_levels(self, stored, fixed):
+        """Levels of the data pins, with the pins of `fixed` at its levels, under which the clock
+        keeps `stored`, simplest first."""
+        for others in self.assignments(list(fixed)):
+            levels = {**others, **fixed}
+            if self.next_value(levels, stored) == stored:
+                return {**self.idle(), **levels}
+        raise TimingError(f"{self.name}: no data levels keep {stored} with {fixed}")
+
     def async_case(self, entry):
         """Levels in which releasing `entry` lets the clock store the complement of its force."""
         wanted = 1 - entry.forces

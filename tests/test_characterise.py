@@ -27,8 +27,9 @@ def plan():
 def search(folder, kind="setup", **options):
     flop = plan()
     before = kind == "setup"
-    cases = flop.timing.capture_cases("D", 1, before)
-    program, count = flop.constraint_searches(f"{kind}rise", "D", 1, before, cases, points={(0, 0)}, **options)
+    conditions = flop.priors(flop.timing.capture_cases("D", 1, before))
+    program, count = flop.constraint_searches(f"{kind}rise", "D", 1, before, conditions, points={(0, 0)},
+                                              **options)
     job = ch.Job("ideal_flop", CORNER, "test", flop.inputs, flop.outputs, program)
     return ch.run_job(job, NETLIST, folder / "run")
 
@@ -433,3 +434,95 @@ def test_garbled_function_fails(tmp_path):
     table.write_text('[bad]\ninputs = ["CLK", "D"]\n[bad.ff]\nclocked_on = "CLK"\nnext_state = "D &"\n')
     with pytest.raises(timing.TimingError):
         timing.describe("bad", table)
+
+
+# Pin capacitance at every clock and select level
+
+def test_scan_flop_toggles_every_input_at_both_scan_enable_levels():
+    flop = ch.Plan("sg13seq_sdfsbp_1", CORNER)
+    middle = [len(ch.SLEWS) // 2]
+    found = {(pin, clock_level, tag): (levels, stored, list(indices))
+             for pin, clock_level, tag, levels, stored, indices in flop.toggles()}
+    assert sorted(found) == sorted([("CLK", None, ""), ("CLK", None, "SCE1"), ("SET_B", 0, ""), ("SET_B", 0, "SCE0"),
+                                    *[(pin, level, tag) for pin in ("D", "SCD") for level in (0, 1)
+                                      for tag in ("", "SCE1")],
+                                    ("SCE", 0, ""), ("SCE", 1, "")])
+    assert found[("SCD", 0, "SCE1")] == ({"SET_B": 1, "D": 0, "SCD": 0, "SCE": 1}, 0, middle)
+    assert found[("SET_B", 0, "")][0] == {"SET_B": 1, "D": 0, "SCD": 1, "SCE": 1}
+    assert found[("SET_B", 0, "SCE0")] == ({"SET_B": 1, "D": 1, "SCD": 0, "SCE": 0}, 1, middle)
+    assert found[("SCD", 1, "")][2] == list(range(len(ch.SLEWS)))
+
+
+def test_enable_flop_toggles_with_the_enable_low_keep_the_state():
+    flop = ch.Plan("sg13seq_edfrbp_1", CORNER)
+    for pin, clock_level, tag, levels, stored, _ in flop.toggles():
+        assert flop.timing.next_value(levels, stored) == stored
+        if tag:
+            assert (tag, levels["E"]) == ("E0", 0)
+
+
+def toggle_values(flop, larger):
+    """Readings of the scan flop's static job with 6 fF on the toggles at the (clock level, select tag)
+    `larger` and 2 fF elsewhere."""
+    job = flop.static_job()
+    values = static_outcome(job, CORNER.vdd).values
+    for label in job.times:
+        parts = label.split(".")
+        charge = 6e-15 if (parts[2], "".join(parts[3:-1])) == larger else 2e-15
+        values[(label, "c1")], values[(label, "c2")] = -charge * CORNER.vdd, charge * CORNER.vdd
+    return job, values
+
+
+@pytest.mark.parametrize("larger", [("0", "SCE1"), ("1", "SCE1"), ("0", ""), ("1", "")])
+def test_capacitance_is_the_larger_clock_and_select_level_in_every_order(tmp_path, larger):
+    netlist = tmp_path / "sg13seq_sdfsbp_1.spice"
+    netlist.write_text(".subckt sg13seq_sdfsbp_1 CLK D SCD SCE SET_B Q Q_N VDD VSS\n.ends\n")
+    flop = ch.Plan("sg13seq_sdfsbp_1", CORNER, netlist=netlist)
+    job, values = toggle_values(flop, larger)
+    capacitance, passive, _ = ch.static_figures(flop, job, values)
+    assert capacitance["SCD"] == pytest.approx([0.006, 0.006])
+    assert capacitance["SCE"] == pytest.approx([0.006 if larger[1] == "" else 0.002] * 2)
+    assert [entry["when"] for entry in passive["SCD"]] == ["!CLK", "CLK"]
+
+
+# Priors stored by an asynchronous pin, and the print step of timed searches
+
+def test_priors_repeat_the_cases_that_an_asynchronous_pin_can_store():
+    enable = ch.Plan("sg13seq_edfrbp_1", CORNER)
+    rising = enable.priors(enable.timing.capture_cases("D", 1, True))
+    assert [(case.prior, entry and entry.pin) for case, entry in rising] == [(0, None), (0, "RESET_B")]
+    falling = enable.priors(enable.timing.capture_cases("D", 0, True))
+    assert [(case.prior, entry) for case, entry in falling] == [(1, None)]
+    setting = ch.Plan("sg13seq_dfsbp_1", CORNER)
+    falling = setting.priors(setting.timing.capture_cases("D", 0, True))
+    assert [(case.prior, entry and entry.pin) for case, entry in falling] == [(1, None), (1, "SET_B")]
+
+
+def test_reset_pulse_follows_the_clock_pulse_and_ends_before_the_inputs_move():
+    flop = ch.Plan("sg13seq_edfrbp_1", CORNER)
+    [reset] = flop.timing.asyncs
+    ready = ch.SETTING + CORNER.settle
+    waves = flop.waves(flop.timing.load_case(1), {"D": 0, "E": 1, "RESET_B": 1}, ready=ready, loaded_by=reset)
+    assert waves.start["D"] == 1
+    clock = sorted(waves.changes["CLK"])
+    reset_edges = sorted(waves.changes["RESET_B"])
+    assert [level for _, _, level in clock] == [1, 0]
+    assert [level for _, _, level in reset_edges] == [0, 1]
+    assert clock[1][0] < reset_edges[0][0] < reset_edges[1][0] < ready
+    assert waves.changes["D"] == [(ready, ch.FAST, 0)]
+
+
+def test_setup_tables_count_the_searches_after_a_reset():
+    flop = ch.Plan("sg13seq_edfrbp_1", CORNER)
+    job = flop.constraint_job("D", points={(0, 0)})
+    searches = [line for line in job.program if line.startswith("* search ")]
+    assert searches == ["* search setuprise.0.0.0", "* search setuprise.1.0.0", "* search holdrise.0.0.0",
+                        "* search setupfall.0.0.0", "* search holdfall.0.0.0", "* search holdfall.1.0.0"]
+
+
+@pytest.mark.parametrize("moves, pushout, fine", [(True, True, True), (True, False, False), (False, True, False)])
+def test_only_timed_searches_print_at_the_delay_step(moves, pushout, fine):
+    check = ch.Check(1, moves, 5.0, 4.0, "r", pushout)
+    search = ch.Search("s.0.0.0", {}, {"x": (5.0, -1)}, 12.0, check, -1.0, 1.0, "0", "0.01")
+    steps = {line.split()[1] for line in search.program(1.2) if line.startswith("tran ")}
+    assert steps == ({f"{ch.FINE_STEP}n"} if fine else {f"{ch.number(12.0 / ch.STEPS)}n"})

@@ -246,3 +246,18 @@ def test_reset_cannot_store_a_one():
     checks = crosscheck.CellChecks("sg13seq_edfrbp_1", corner, {}, roles)
     with pytest.raises(CrossCheckError, match="RESET_B cannot store 1"):
         checks.prepared("loaded", 1, {}, loaded_by=roles.asyncs[0])
+
+
+def test_setup_is_judged_after_a_clock_load_and_after_a_reset():
+    corner = characterise.corners()["typ_1p20V_25C"]
+    roles = timing.describe("sg13seq_edfrbp_1")
+    results = {"constraints": {"D": {"setup_rising": {edge: [[0.2] * 4] * 4 for edge in ("rise", "fall")}}}}
+    checks = crosscheck.CellChecks("sg13seq_edfrbp_1", corner, results, roles)
+    rising = checks.capture_check("setup", "D", "rise")
+    assert [condition.label for condition in rising.conditions] == ["", "after RESET_B"]
+    assert sorted(bench.name for bench in rising.runs()) == sorted(
+        f"setup.D.rise.1{suffix}.{role}" for suffix in ("", ".RESET_B") for role in ("reference", "above", "below"))
+    falling = checks.capture_check("setup", "D", "fall")
+    assert [condition.label for condition in falling.conditions] == [""]
+    with pytest.raises(CrossCheckError, match="no case of setup D fall starts from the value that RESET_B stores"):
+        checks.capture_check("setup", "D", "fall", loaded_by=roles.asyncs[0])

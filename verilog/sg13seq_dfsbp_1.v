@@ -60,11 +60,11 @@ module sg13seq_dfsbp_1 (Q, Q_N, CLK, D, SET_B);
     (negedge SET_B => (Q_N : 1'b0)) = (0.4266, 0.4266);
 `ifdef SG13SEQ_BARE_TIMING_CHECKS
     $setuphold(posedge CLK, posedge D, 0.1504, -0.0806);
-    $setuphold(posedge CLK, negedge D, 0.1433, 0.0048);
+    $setuphold(posedge CLK, negedge D, 0.1440, 0.0048);
     $recrem(posedge SET_B, posedge CLK, 0.0149, 0.1112);
 `else
     $setuphold(posedge CLK, posedge D, 0.1504, -0.0806, notifier, , , delayed_CLK, delayed_D);
-    $setuphold(posedge CLK, negedge D, 0.1433, 0.0048, notifier, , , delayed_CLK, delayed_D);
+    $setuphold(posedge CLK, negedge D, 0.1440, 0.0048, notifier, , , delayed_CLK, delayed_D);
     $recrem(posedge SET_B, posedge CLK, 0.0149, 0.1112, notifier, , , delayed_SET_B, delayed_CLK);
     $width(posedge CLK, 0.3258, 0, notifier);
     $width(negedge CLK, 0.3558, 0, notifier);

@@ -60,16 +60,16 @@ module sg13seq_edfrbp_1 (Q, Q_N, CLK, D, E, RESET_B);
     (posedge CLK => (Q_N : D)) = (0.5194, 0.5084);
     (negedge RESET_B => (Q_N : 1'b1)) = (0.5776, 0.5776);
 `ifdef SG13SEQ_BARE_TIMING_CHECKS
-    $setuphold(posedge CLK, posedge D, 0.2143, -0.1465);
-    $setuphold(posedge CLK, negedge D, 0.2167, -0.1292);
-    $setuphold(posedge CLK, posedge E, 0.2243, -0.1328);
-    $setuphold(posedge CLK, negedge E, 0.1873, -0.1281);
+    $setuphold(posedge CLK, posedge D, 0.2244, -0.1465);
+    $setuphold(posedge CLK, negedge D, 0.2167, -0.1293);
+    $setuphold(posedge CLK, posedge E, 0.2337, -0.1328);
+    $setuphold(posedge CLK, negedge E, 0.1873, -0.1276);
     $recrem(posedge RESET_B, posedge CLK, 0.1722, -0.1312);
 `else
-    $setuphold(posedge CLK, posedge D, 0.2143, -0.1465, notifier, , , delayed_CLK, delayed_D);
-    $setuphold(posedge CLK, negedge D, 0.2167, -0.1292, notifier, , , delayed_CLK, delayed_D);
-    $setuphold(posedge CLK, posedge E, 0.2243, -0.1328, notifier, , , delayed_CLK, delayed_E);
-    $setuphold(posedge CLK, negedge E, 0.1873, -0.1281, notifier, , , delayed_CLK, delayed_E);
+    $setuphold(posedge CLK, posedge D, 0.2244, -0.1465, notifier, , , delayed_CLK, delayed_D);
+    $setuphold(posedge CLK, negedge D, 0.2167, -0.1293, notifier, , , delayed_CLK, delayed_D);
+    $setuphold(posedge CLK, posedge E, 0.2337, -0.1328, notifier, , , delayed_CLK, delayed_E);
+    $setuphold(posedge CLK, negedge E, 0.1873, -0.1276, notifier, , , delayed_CLK, delayed_E);
     $recrem(posedge RESET_B, posedge CLK, 0.1722, -0.1312, notifier, , , delayed_RESET_B, delayed_CLK);
     $width(posedge CLK, 0.3207, 0, notifier);
     $width(negedge CLK, 0.3290, 0, notifier);

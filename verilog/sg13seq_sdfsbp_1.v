@@ -61,20 +61,20 @@ module sg13seq_sdfsbp_1 (Q, Q_N, CLK, D, SCD, SCE, SET_B);
     (posedge CLK => (Q_N : D)) = (0.5171, 0.5115);
     (negedge SET_B => (Q_N : 1'b0)) = (0.4203, 0.4203);
 `ifdef SG13SEQ_BARE_TIMING_CHECKS
-    $setuphold(posedge CLK, posedge D, 0.2536, -0.1913);
+    $setuphold(posedge CLK, posedge D, 0.2536, -0.1891);
     $setuphold(posedge CLK, negedge D, 0.1605, -0.0801);
-    $setuphold(posedge CLK, posedge SCD, 0.2536, -0.1904);
-    $setuphold(posedge CLK, negedge SCD, 0.1591, -0.0788);
+    $setuphold(posedge CLK, posedge SCD, 0.2536, -0.1879);
+    $setuphold(posedge CLK, negedge SCD, 0.1591, -0.0768);
     $setuphold(posedge CLK, posedge SCE, 0.2316, -0.0627);
-    $setuphold(posedge CLK, negedge SCE, 0.2104, -0.1072);
+    $setuphold(posedge CLK, negedge SCE, 0.2104, -0.1051);
     $recrem(posedge SET_B, posedge CLK, 0.1381, -0.1102);
 `else
-    $setuphold(posedge CLK, posedge D, 0.2536, -0.1913, notifier, , , delayed_CLK, delayed_D);
+    $setuphold(posedge CLK, posedge D, 0.2536, -0.1891, notifier, , , delayed_CLK, delayed_D);
     $setuphold(posedge CLK, negedge D, 0.1605, -0.0801, notifier, , , delayed_CLK, delayed_D);
-    $setuphold(posedge CLK, posedge SCD, 0.2536, -0.1904, notifier, , , delayed_CLK, delayed_SCD);
-    $setuphold(posedge CLK, negedge SCD, 0.1591, -0.0788, notifier, , , delayed_CLK, delayed_SCD);
+    $setuphold(posedge CLK, posedge SCD, 0.2536, -0.1879, notifier, , , delayed_CLK, delayed_SCD);
+    $setuphold(posedge CLK, negedge SCD, 0.1591, -0.0768, notifier, , , delayed_CLK, delayed_SCD);
     $setuphold(posedge CLK, posedge SCE, 0.2316, -0.0627, notifier, , , delayed_CLK, delayed_SCE);
-    $setuphold(posedge CLK, negedge SCE, 0.2104, -0.1072, notifier, , , delayed_CLK, delayed_SCE);
+    $setuphold(posedge CLK, negedge SCE, 0.2104, -0.1051, notifier, , , delayed_CLK, delayed_SCE);
     $recrem(posedge SET_B, posedge CLK, 0.1381, -0.1102, notifier, , , delayed_SET_B, delayed_CLK);
     $width(posedge CLK, 0.3331, 0, notifier);
     $width(negedge CLK, 0.3190, 0, notifier);

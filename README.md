@@ -126,19 +126,24 @@ We use the kit's index grids and thresholds, so our tables and the kit's mean th
 |---|---|---|
 | CLK to Q and Q_N, delay, slew and internal energy | 7 × 7, input slew by load | one transient per point, in which Q rises on one clock edge and falls on the next |
 | SET_B or RESET_B to Q and Q_N | 7 × 7 | one transient per point with the clock held low and one held high, the data opposing the pin, and the slower kept |
-| setup and hold of D, SCD, E and SCE | 4 × 4, data slew by clock slew | a search at every point, a select pin once for each stored level with the worse kept |
+| setup and hold of D, SCD, E and SCE | 4 × 4, data slew by clock slew | a search at every point, a select pin once for each stored level, and a prior value that SET_B or RESET_B forces once stored by the clock and once by that pin, with the worse kept |
 | recovery and removal of SET_B and RESET_B | 4 × 4 | a search at every point |
 | minimum pulse width of CLK high, CLK low and the asynchronous pin | 4 points | a search at every point, CLK once with each value stored and the wider kept, the asynchronous pin at both clock levels with the opposite value stored |
-| pin capacitance and passive energy | 7 slews | each input rises and falls where the outputs stay, the data pins at both clock levels |
+| pin capacitance | the middle slew, 0.3294 ns | each input rises and falls where the outputs stay, at both levels of every select pin other than itself, the data and select pins also at both clock levels, and the largest charge is kept |
+| passive energy | 7 slews | the same edges with the select pins at the levels that load the stored value |
 | leakage | every input vector with each stored value it allows | an operating point |
 
-A constraint is the offset at which clock-to-Q grows by 10 % over its value at the longest offset, or at which the wrong value is stored, whichever comes first. Where Q must stay still, as when E falls before the clock, the offset also fails when Q or Q_N leaves its rail by more than 10 % of VDD. A pulse width only has to leave the right value. The narrowest CLK pulse differs by a few picoseconds between the two stored values, and either may be the wider, so both are searched. A pulse of SET_B or RESET_B is searched against the opposite stored value only, because a pulse that leaves the state as it was has no failing width. Internal energy is the supply energy of an event less VDD times the charge that raised the loaded output, counted from that output's own swing in the window. Leakage over the window is left in, because at heavy loads the current still flowing at the end of the window is the output's charging tail. It is a small part of every clock and asynchronous event, but it is of the order of the smallest passive energies, such as that of a rising E or SCE, so those entries are partly leakage. Some inner stack nodes of a held flop settle through leakage alone over microseconds, so each leakage state is an operating point seeded with every node voltage from a transient that loads the state.
+A constraint is the offset at which clock-to-Q or clock-to-Q_N grows by 10 % over its value at the longest offset, or at which the wrong value is stored, whichever comes first. Where Q must stay still, as when E falls before the clock, the offset also fails when Q or Q_N leaves its rail by more than 10 % of VDD. Before a search the clock stores the prior value. Where that value is the one that SET_B or RESET_B forces, the search runs once more with the prior stored by a pulse on that pin, after the clock has stored the complement, and the table takes the worse of the two. They differ in sg13seq_edfrbp_1, whose master keeper has an inner node that floats while CLK is low, at about 0.4 V after a reset and near 0 V after a clocked load, so the first capture of a 1 after a reset is the slower.
+
+A pulse width only has to leave the right value. The narrowest CLK pulse differs by a few picoseconds between the two stored values, and either may be the wider, so both are searched. A pulse of SET_B or RESET_B is searched against the opposite stored value only, because a pulse that leaves the state as it was has no failing width.
+
+Internal energy is the supply energy of an event less VDD times the charge that raised the loaded output, counted from that output's own swing in the window. Leakage over the window is left in, because at heavy loads the current still flowing at the end of the window is the output's charging tail. It is a small part of every clock and asynchronous event, but it is of the order of the smallest passive energies, such as that of a rising E or SCE, so those entries are partly leakage. Some inner stack nodes of a held flop settle through leakage alone over microseconds, so each leakage state is an operating point seeded with every node voltage from a transient that loads the state.
 
 ### Searches
 
 All the searches of one table run in one ngspice process, with the search in its control loop, so the models load once. The deck's inputs are PWL sources whose every edge time, ramp and level is a parameter, and each step of a search sets them with `alterparam`, runs `tran` and judges the result in ngspice. A search starts from a guess taken from its neighbours on the grid (a plane through three of them inside the grid, a line along one slew on its edges) with a first step as large as that guess's likely error. It steps outwards, doubling the step, until it holds a passing and a failing offset, and then halves the bracket until it is no wider than 2 ps or 2 % of the value, whichever is larger. The table gets the passing end. A search that has not converged after 12 transients, or that reaches an end of its bracket without finding both outcomes, stops the characteriser with an error, as does any measurement that ngspice could not make.
 
-Every ngspice process runs single-threaded in its own folder under `build/characterise/runs`, and a pool of as many workers as the process may use cores runs them. ngspice holds its time step under the print step, which is 10 ps for delays and slews. A search, a passive energy or a leakage state reads only a pass, a level or a charge, so its print step is a 300th of its window. The delay tables need the short step, because an output edge at a light load lasts only a few tens of picoseconds and a coarser step would read its slew too long. The characteriser prints the transients, searches and CPU time of every job and the totals of every cell and corner.
+Every ngspice process runs single-threaded in its own folder under `build/characterise/runs`, and a pool of as many workers as the process may use cores runs them. ngspice holds its time step under the print step, which is 10 ps wherever an output edge is timed, in the delay tables and in the searches of setup, hold and recovery with their reference transients. An output edge at a light load lasts only a few tens of picoseconds, and a coarser step reads its slew too long and moves its crossing by picoseconds. A removal, a pulse width, a select-pin search in which Q stays, a passive energy or a leakage state reads only a pass, a level or a charge, so its print step is a 300th of its window. The characteriser prints the transients, searches and CPU time of every job and the totals of every cell and corner.
 
 ### Against the kit's flops
 
@@ -150,7 +155,7 @@ Each cell is compared with its nearest shipped flop, sg13g2_dfrbp_1 for sg13seq_
 |---|---|
 | CLK to Q and Q_N | the whole 7 × 7 delay grid |
 | setup and hold of D | the comparison's constraint point |
-| CLK capacitance | 7 slews |
+| CLK capacitance | the middle slew, with the scan flop's SCE at both levels |
 | leakage | every input vector with each stored value it allows |
 
 The pin roles come from the kit's Liberty rather than from our cell table. The results go to `build/characterise/kit/CORNER/`, apart from our own, because the cross-check takes every file in a corner's folder for one of our cells. Each state of a kit flop is loaded for one settle time longer than ours before its leakage operating point, because sg13g2_sdfrbp_1 at the slow corner settles slowly after its scan inputs are set, and an operating point seeded too early loses the stored value.
@@ -171,7 +176,17 @@ The devices still have their first-order sizes, and the model-versus-extraction 
 
 `signoff run` simulates the tables again in its logic, liberty and arcs checks. The arcs check re-simulates one point of each delay and slew table, the setups, holds, recoveries, removals and pulse widths at one point, and the pin capacitance, leakage and energy within a factor of 1.35.
 
-`python -m sg13seq.crosscheck build/characterise` checks once more what `signoff` does not re-simulate, with decks and pass criteria written separately from the characteriser. Each setup, hold, recovery and removal at grid point (1, 1) and each pulse width at its second index must pass at its table value plus 5 ps or 5 %, whichever is larger, and fail at the value less the same margin, for a select pin at both stored levels and for a CLK pulse with each value stored. The internal energy of the clock-to-Q rising event is integrated again at two grid points and must agree within 10 %, and the step in supply energy from the lightest to the heaviest load must match ΔC·VDD² within 10 %. `make test` runs it at the typical corner, and `--corner slow_1p08V_125C` runs it at the slow one.
+`python -m sg13seq.crosscheck build/characterise` checks once more what `signoff` does not re-simulate, with decks and pass criteria written separately from the characteriser. Each setup, hold, recovery and removal at grid point (1, 1) and each pulse width at its second index must pass at its table value plus 5 ps or 5 %, whichever is larger, and fail at the value less the same margin, for a select pin at both stored levels, for a setup or hold whose prior value SET_B or RESET_B forces with that value stored by the clock and by the pin, and for a CLK pulse with each value stored. The internal energy of the clock-to-Q rising event is integrated again at two grid points and must agree within 10 %, and the step in supply energy from the lightest to the heaviest load must match ΔC·VDD² within 10 %. `make test` runs it at the typical corner, and `--corner slow_1p08V_125C` runs it at the slow one.
+
+`make liberty-cases`, which `make test` runs after the build, measures figures of the committed Liberty again in conditions where a probe once found them wrong. The cases are in `tests/extracted/` and use the cross-check's benches on the extracted netlists.
+
+| case | cell and corner | figure | condition |
+|---|---|---|---|
+| `test_scan_data_capacitance_in_shift` | sg13seq_sdfsbp_1, both corners | rise and fall capacitance of SCD | SCE high, 0 stored, CLK held low and held high, a 0.3294 ns ramp |
+| `test_setup_after_reset` | sg13seq_edfrbp_1, typ_1p20V_25C | setup of D rising at (0, 3) | the 0 that the capture replaces stored by a RESET_B pulse, a 1 ps print step |
+| `test_hold_at_a_fine_step` | sg13seq_dfsbp_1, typ_1p20V_25C | hold of D falling at (3, 3) | a 1 ps print step |
+
+A capacitance agrees within 5 % of the larger charge over swing of the two clock levels. A setup or hold agrees when its table value plus 2 ps or 5 %, whichever is larger, passes and the value less that margin fails. A case marked with a row of `signoff/pending` is a listed miss while that row stands: its disagreement counts as an expected failure, its agreement fails so that the row is taken out, and a bench that cannot run fails either way. `tests/test_pending_cases.py` holds a case of each, and the capacitance bench reads a plain 10 fF capacitor within 1 % in `tests/test_crosscheck.py`.
 
 The PWL sources of both benches clip two edges only where their ramps overlap. An edge that follows another by less than its own ramp therefore still starts on time and runs at its own slope, and only a pulse narrower than its ramp is cut at the crossing of its two ramps. `tests/test_characterise.py` holds a case of each.
 
@@ -265,7 +280,7 @@ Each proposed cell gets one line with its verdict and its nearest shipped flop, 
 Two commands do all of it, from the repository's root on a machine with the kit under `PDK_ROOT`:
 
     make         # builds the library: a Python environment in .venv, the GDS in build/gds, CDL, LEF, Liberty, Verilog, the kit comparison and the upset report
-    make test    # runs the tests and the kit-overlap check, rebuilds and characterises everything, compares with the kit's flops, runs the upset study, cross-checks the tables, places and routes the scan chain block, runs the sign-off and prints signoff/pending
+    make test    # runs the tests and the kit-overlap check, rebuilds and characterises everything, compares with the kit's flops, runs the upset study, cross-checks the tables, runs the Liberty cases, places and routes the scan chain block, runs the sign-off and prints signoff/pending
 
 `make` also copies the freshly built CDL, LEF, Liberty, Verilog, upset report, kit comparison and `tech/devices.toml` into the committed folders. `make cell CELL=sg13seq_dfsbp_1` rebuilds one cell's GDS, CDL and LEF and nothing else. `make characterise`, `make compare` and `make upset` need the extracted netlists that `make extract` writes, and `make upset-cell CELL=NAME` studies one cell alone. `.ci/run` is what CI runs, and it ends with the wall and CPU time of every stage. The figures that runs gave, with the commands and commits that made them, are in *Run records and budget*.
 
@@ -313,5 +328,5 @@ The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off
 | block/pin_access/ | the pin-access probe |
 | block/scan_cell/ | the OpenROAD script that reads the scan flop's `test_cell` group |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| tests/ | pytest tests, with inputs in tests/cases/ and the planted faults in tests/faults/ |
+| tests/ | pytest tests, with inputs in tests/cases/, the cases that run on the extracted netlists after the build in tests/extracted/, and the planted faults in tests/faults/ |
 | doc/ | the generated reports upset.md, on critical charge, and kit_comparison.md, design_review.rst with the project's table of review findings, doc/review/ with the probes it cites, and the run records |

@@ -16,7 +16,7 @@ At typ_1p20V_25C, delays at the middle of the grid (0.3294 ns clock slew and 0.0
 | sg13seq_dfsbp_1 | sg13g2_dfrbp_1 | CLK to Q_N rise, fast (ps) | 337 | 240 | 256 | 1.41 |
 | sg13seq_dfsbp_1 | sg13g2_dfrbp_1 | CLK to Q_N fall, fast (ps) | 319 | 241 | 276 | 1.32 |
 | sg13seq_dfsbp_1 | sg13g2_dfrbp_1 | setup of D rise (ps) | 150 | 244 | 186 |  |
-| sg13seq_dfsbp_1 | sg13g2_dfrbp_1 | setup of D fall (ps) | 143 | 212 | 171 |  |
+| sg13seq_dfsbp_1 | sg13g2_dfrbp_1 | setup of D fall (ps) | 144 | 212 | 171 |  |
 | sg13seq_dfsbp_1 | sg13g2_dfrbp_1 | CLK capacitance (fF) | 3.18 | 3.32 | 2.80 |  |
 | sg13seq_dfsbp_1 | sg13g2_dfrbp_1 | leakage (pW) | 434 | 470 | 567 |  |
 | sg13seq_edfrbp_1 | sg13g2_dfrbp_1 | CLK to Q rise, middle (ps) | 577 | 433 | 465 | 1.33 |
@@ -27,7 +27,7 @@ At typ_1p20V_25C, delays at the middle of the grid (0.3294 ns clock slew and 0.0
 | sg13seq_edfrbp_1 | sg13g2_dfrbp_1 | CLK to Q fall, fast (ps) | 330 | 244 | 262 | 1.35 |
 | sg13seq_edfrbp_1 | sg13g2_dfrbp_1 | CLK to Q_N rise, fast (ps) | 308 | 240 | 256 | 1.29 |
 | sg13seq_edfrbp_1 | sg13g2_dfrbp_1 | CLK to Q_N fall, fast (ps) | 325 | 241 | 276 | 1.35 |
-| sg13seq_edfrbp_1 | sg13g2_dfrbp_1 | setup of D rise (ps) | 214 | 244 | 186 |  |
+| sg13seq_edfrbp_1 | sg13g2_dfrbp_1 | setup of D rise (ps) | 224 | 244 | 186 |  |
 | sg13seq_edfrbp_1 | sg13g2_dfrbp_1 | setup of D fall (ps) | 217 | 212 | 171 |  |
 | sg13seq_edfrbp_1 | sg13g2_dfrbp_1 | CLK capacitance (fF) | 3.08 | 3.32 | 2.80 |  |
 | sg13seq_edfrbp_1 | sg13g2_dfrbp_1 | leakage (pW) | 485 | 470 | 567 |  |
@@ -56,7 +56,7 @@ At slow_1p08V_125C, delays at the middle of the grid (0.3294 ns clock slew and 0
 | sg13seq_dfsbp_1 | sg13g2_dfrbp_1 | CLK to Q fall, fast (ps) | 517 | 375 | 398 | 1.38 |
 | sg13seq_dfsbp_1 | sg13g2_dfrbp_1 | CLK to Q_N rise, fast (ps) | 522 | 363 | 385 | 1.44 |
 | sg13seq_dfsbp_1 | sg13g2_dfrbp_1 | CLK to Q_N fall, fast (ps) | 490 | 364 | 413 | 1.35 |
-| sg13seq_dfsbp_1 | sg13g2_dfrbp_1 | setup of D rise (ps) | 240 | 352 | 285 |  |
+| sg13seq_dfsbp_1 | sg13g2_dfrbp_1 | setup of D rise (ps) | 238 | 352 | 285 |  |
 | sg13seq_dfsbp_1 | sg13g2_dfrbp_1 | setup of D fall (ps) | 226 | 292 | 237 |  |
 | sg13seq_dfsbp_1 | sg13g2_dfrbp_1 | CLK capacitance (fF) | 3.07 | 3.20 | 2.61 |  |
 | sg13seq_dfsbp_1 | sg13g2_dfrbp_1 | leakage (pW) | 2264 | 2589 | 2634 |  |
@@ -68,7 +68,7 @@ At slow_1p08V_125C, delays at the middle of the grid (0.3294 ns clock slew and 0
 | sg13seq_edfrbp_1 | sg13g2_dfrbp_1 | CLK to Q fall, fast (ps) | 516 | 375 | 398 | 1.38 |
 | sg13seq_edfrbp_1 | sg13g2_dfrbp_1 | CLK to Q_N rise, fast (ps) | 475 | 363 | 385 | 1.31 |
 | sg13seq_edfrbp_1 | sg13g2_dfrbp_1 | CLK to Q_N fall, fast (ps) | 496 | 364 | 413 | 1.36 |
-| sg13seq_edfrbp_1 | sg13g2_dfrbp_1 | setup of D rise (ps) | 320 | 352 | 285 |  |
+| sg13seq_edfrbp_1 | sg13g2_dfrbp_1 | setup of D rise (ps) | 336 | 352 | 285 |  |
 | sg13seq_edfrbp_1 | sg13g2_dfrbp_1 | setup of D fall (ps) | 301 | 292 | 237 |  |
 | sg13seq_edfrbp_1 | sg13g2_dfrbp_1 | CLK capacitance (fF) | 2.98 | 3.20 | 2.61 |  |
 | sg13seq_edfrbp_1 | sg13g2_dfrbp_1 | leakage (pW) | 2640 | 2589 | 2634 |  |

@@ -167,13 +167,13 @@ We rate a case high when it would lose a cell or a view or let a check pass on a
      - ``tests/test_neighbours.py`` and ``tests/test_measure_kit.py``; ``signoff run`` (abutment with the 39 kit cells that ``python -m sg13seq.neighbours`` chooses, and drc)
    * - L1
      - SCD load in scan shift
-     - SCD of sg13seq_sdfsbp_1 loads 6.17 fF with SCE high. The Liberty gave 2.17 fF.
+     - In ``make liberty-cases`` on a2697ac, SCD of sg13seq_sdfsbp_1 loaded 6.17 fF with SCE high, against the Liberty's 2.17 fF.
      - high
      - Capacitance at every select and clock level, the largest kept.
      - ``make liberty-cases``
    * - L2
      - Setup after a reset
-     - The first capture after RESET_B in sg13seq_edfrbp_1 needs 14 ps more setup. A 50 ps step moved a hold 2 ps.
+     - In ``make liberty-cases`` on a2697ac, sg13seq_edfrbp_1 failed a setup after RESET_B, and sg13seq_dfsbp_1 a hold at a 1 ps step.
      - high
-     - Priors stored by the pin too, and timed searches at 10 ps.
+     - Priors stored by the pin, and timed searches at 10 ps.
      - ``make liberty-cases``

@@ -4,7 +4,8 @@ For each cell we take one point of every constraint, pulse-width and energy tabl
 simulate it again with plain decks, one `.tran` each, whose PWL inputs are written here.
 The waveforms come back through `wrdata` and are judged here with numpy. A limit agrees
 when the table value plus a margin passes and the value less the margin fails, and an
-energy agrees when our own integration lands within 10 % of the table.
+energy agrees when our own integration lands within 10 % of the table. The Liberty cases
+that run after the build use the same benches, with a finer step and margin where they need them.
 """
 
 import argparse

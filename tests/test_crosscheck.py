@@ -261,3 +261,9 @@ def test_setup_is_judged_after_a_clock_load_and_after_a_reset():
     assert [condition.label for condition in falling.conditions] == [""]
     with pytest.raises(CrossCheckError, match="no case of setup D fall starts from the value that RESET_B stores"):
         checks.capture_check("setup", "D", "fall", loaded_by=roles.asyncs[0])
+
+
+@pytest.mark.parametrize("value, least, expected", [(0.01, 0.002, 0.002), (0.1, 0.002, 0.005), (0.04, 0.002, 0.002),
+                                                    (0.041, 0.002, 0.00205), (-0.1, 0.002, 0.005)])
+def test_margin_is_the_least_or_the_share_whichever_is_larger(value, least, expected):
+    assert crosscheck.margin(value, least) == pytest.approx(expected)

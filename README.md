@@ -133,7 +133,7 @@ We use the kit's index grids and thresholds, so our tables and the kit's mean th
 | passive energy | 7 slews | the same edges with the select pins at the levels that load the stored value |
 | leakage | every input vector with each stored value it allows | an operating point |
 
-A constraint is the offset at which clock-to-Q or clock-to-Q_N grows by 10 % over its value at the longest offset, or at which the wrong value is stored, whichever comes first. Where Q must stay still, as when E falls before the clock, the offset also fails when Q or Q_N leaves its rail by more than 10 % of VDD. Before a search the clock stores the prior value. Where that value is the one that SET_B or RESET_B forces, the search runs once more with the prior stored by a pulse on that pin, after the clock has stored the complement, and the table takes the worse of the two. They differ in sg13seq_edfrbp_1, whose master keeper has an inner node that floats while CLK is low, at about 0.4 V after a reset and near 0 V after a clocked load, so the first capture of a 1 after a reset is the slower.
+A constraint is the offset at which clock-to-Q or clock-to-Q_N grows by 10 % over its value at the longest offset, or at which the wrong value is stored, whichever comes first. Where Q must stay still, as when E falls before the clock, the offset also fails when Q or Q_N leaves its rail by more than 10 % of VDD. Before a search the clock stores the prior value. Where that value is the one that SET_B or RESET_B forces, the search runs once more with the prior stored by a pulse on that pin, after the clock has stored the complement, and the table takes the worse of the two. They differ in sg13seq_edfrbp_1, whose master keeper has an inner node that floats while CLK is low and is left higher by a reset than by a clocked load, so the first capture of a 1 after a reset is the slower.
 
 A pulse width only has to leave the right value. The narrowest CLK pulse differs by a few picoseconds between the two stored values, and either may be the wider, so both are searched. A pulse of SET_B or RESET_B is searched against the opposite stored value only, because a pulse that leaves the state as it was has no failing width.
 

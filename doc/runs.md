@@ -180,6 +180,45 @@ The study's own figures for each cell and corner, from the 2-core run, are these
 | sg13g2_sdfrbp_1 | typ_1p20V_25C | 192 | 836 | 3.60 |
 | sg13g2_sdfrbp_1 | slow_1p08V_125C | 192 | 856 | 3.62 |
 
+### Select levels, priors after a reset and timed searches at 10 ps, 2507299
+
+Commit 2507299 toggles every input at both levels of every other select pin, searches each setup and hold whose prior value SET_B or RESET_B forces once more after a pulse on that pin, and prints every timed search at 10 ps. `HOME=$(mktemp -d) taskset -c 2-7 bash .ci/run` on a clean clone of 2507299 passed in 4009 s, while a run of the same commit under `taskset -c 0,1` shared the machine. The 6-core run of ccbd0fb above ran in the same setting. Times are in seconds, and CPU is user and system time together.
+
+| stage | ccbd0fb, wall | ccbd0fb, CPU | 2507299, wall | 2507299, CPU |
+|---|---|---|---|---|
+| tests | 125.5 | 134.4 | 154.2 | 162.3 |
+| generation | 65.0 | 65.5 | 84.9 | 83.1 |
+| characterisation | 1259.4 | 6313.3 | 2473.1 | 14116.6 |
+| kit comparison | not built | | 160.5 | 829.3 |
+| upset study | 279.9 | 1627.1 | 287.3 | 1648.7 |
+| cross-check | 23.4 | 130.6 | 52.8 | 295.5 |
+| Liberty cases | not built | | 43.0 | 106.1 |
+| block | 147.5 | 419.2 | 221.2 | 556.0 |
+| sign-off | 286.9 | 1072.0 | 457.5 | 1492.2 |
+| whole `.ci/run` | 2267 | | 4009 | |
+
+The characterisation took 2.24 times the CPU time of ccbd0fb. Its own figures, summed over the three cells and both corners, are these.
+
+| job kind | transients | searches | CPU minutes | CPU seconds a transient |
+|---|---|---|---|---|
+| setup and hold | 10,020 | 1,536 | 176.6 | 1.06 |
+| recovery and removal | 1,271 | 192 | 19.0 | 0.90 |
+| pulse widths | 935 | 144 | 9.4 | 0.60 |
+| clock and asynchronous arcs | 882 | | 25.0 | 1.70 |
+| capacitance, passive energy and leakage | 608 | | 4.9 | 0.49 |
+| all | 13,716 | 1,872 | 234.9 | 1.03 |
+
+A third of the setup and hold searches are the searches after a pin pulse, and a timed transient at the slowest ramps runs about 10 ns at a 10 ps step. CPU seconds grow with the machine's load, so these figures compare with ccbd0fb's and not with the idle 2-core figures of e64c9dd.
+
+`make liberty-cases` gave these verdicts on the Liberty before and after the change, on a2697ac and 2507299. A setup or hold is shown by the offsets at which the bench passed and failed, 2 ps or 5 % either side of the table value.
+
+| case | Liberty of a2697ac | bench on a2697ac | Liberty of 2507299 | bench on 2507299 |
+|---|---|---|---|---|
+| SCD of sg13seq_sdfsbp_1 with SCE high, typ_1p20V_25C | 2.169 fF | 6.171 fF rising, 6.169 fF falling | 6.165 and 6.168 fF | agrees |
+| the same at slow_1p08V_125C | 2.211 and 2.219 fF | 6.121 fF both | 6.108 and 6.121 fF | agrees |
+| setup of D rising of sg13seq_edfrbp_1 at (0,3) after RESET_B | -55.4 ps | fails at -52.6 and -58.2 ps | -40.3 ps | passes at -38.2 ps, fails at -42.3 ps |
+| hold of D falling of sg13seq_dfsbp_1 at (3,3), 1 ps step | -10.2 ps | fails at -8.2 and -12.2 ps | -5.6 ps | passes at -3.6 ps, fails at -7.6 ps |
+
 ## Budget against the plan
 
 The plan prices the whole of CI for nine cells at two corners. The next table sets its rows beside what the 2-core run of e64c9dd measured for three cells, and beside what those measurements make of nine cells. For the nine cells we count the jobs from the pin lists (4,400 searches and 2,842 delay transients at two corners) and price them at the measured cost of a transient of their kind.
@@ -202,7 +241,7 @@ The count of searches comes out as the plan has it. The delay transients number 
 
 The upset rows come from the 2-core run of ccbd0fb above, and the planted faults' 110 s from the CI run of ccbd0fb. A strike cost 0.24 s there, counting the transients that load each held state and the model loads, against the plan's 0.12 s, because ngspice's step is held at 10 ps over the whole 1.5 ns window.
 
-Nine cells at two corners would need about 261 CPU minutes, about 130 minutes on 2 cores, and the constraint tables alone, at 122 CPU minutes, would not fit in 60 minutes there. `release:ci:minutes` stays in `signoff/pending` with these figures.
+Nine cells at two corners would need about 261 CPU minutes, about 130 minutes on 2 cores, and the constraint tables alone, at 122 CPU minutes, would not fit in 60 minutes there. Since 2507299 the searches cost about 2.7 times as much as in the run of ccbd0fb, if its clock, asynchronous and static jobs cost what they did in 2507299. At that rate the constraint row grows to about 330 CPU minutes and the nine-cell total to about 470. `release:ci:minutes` stays in `signoff/pending` with these figures.
 
 ## Kit comparison and clock pulse widths
 
